@@ -9,8 +9,7 @@ Voutput isq 0 0.1
 Vscale scale 0 {ib}
 X1 vdd vss iin ib isq squarer
 
-* the regulation loops have more than one dc state from a cold start
-.nodeset v(x1.g1)=0.45 v(x1.g2)=0.45 v(x1.c)=0.45 v(iin)=0.7 v(x1.d1)=0.7 v(ib)=0.7 v(x1.sum)=0.7 v(x1.dr)=0.7
+.include squarer_nodesets.spice
 
 .control
 op

@@ -21,6 +21,7 @@ def _run(tmp_path, bench, standin, vdd=1.2, **values):
     cell = jinja2.Template((CASES / standin).read_text(), undefined=jinja2.StrictUndefined).render(**values)
     (tmp_path / "cell.spice").write_text(cell)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    shutil.copy(ROOT / "benches" / "squarer_nodesets.spice", tmp_path)
     deck = (ROOT / "benches" / bench).read_text().split("\n", 1)
     (tmp_path / "run.sp").write_text(f"{deck[0]}\n.include cell.spice\n.option gmin=1e-15\n"
                                      f".param vdd={vdd} ib={IB}\n{deck[1]}\n.end\n")
@@ -69,21 +70,110 @@ def test_transfer_fails_on_a_broken_cell(tmp_path):
     assert figures == {}
 
 
-def _ripple(tmp_path, zero, positive, negative):
-    output = (f"20e-9 + sin(2 * pi * 1e6 * time) * ({zero / 2} * (time < 10e-6)"
-              f" + {positive / 2} * (time >= 10e-6) * (time < 30e-6) + {negative / 2} * (time >= 30e-6))")
-    done, figures = _run(tmp_path, "step.sp", "ripple.spice.j2", output=output)
+STEPS = {"zero": (16e-6, 20e-6), "positive": (36e-6, 40e-6), "return": (56e-6, 60e-6), "negative": (76e-6, 80e-6)}
+TARGET = f"({SQUARE} + 20e-9) * 1e6"
+SETTLED = "v(lagged) * 1e-6"
+
+
+def _limit(name, bound):
+    import tomllib
+
+    rows = tomllib.loads((ROOT / "signoff" / "gauss.toml").read_text())["spec"]
+    return next(row[bound] for row in rows if row["name"] == name)
+
+
+def _step(tmp_path, output=SETTLED, lag=1, target=TARGET):
+    # lag is the stand-in's time constant in microseconds
+    done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=output, lag=lag, target=target)
     assert done.returncode == 0, done.stdout + done.stderr
     return figures
 
 
-@pytest.mark.parametrize("amplitudes", [(1e-9, 6e-9, 2e-9), (6e-9, 1e-9, 2e-9), (1e-9, 2e-9, 6e-9)])
-def test_step_takes_the_largest_ripple_in_any_order(tmp_path, amplitudes):
-    figures = _ripple(tmp_path, *amplitudes)
-    assert figures["ripple_na"] == pytest.approx(6.0, rel=0.02)
+def _in(window):
+    start, end = STEPS[window]
+    return f"(time >= {start - 1e-6}) * (time <= {end})"
 
 
-def test_step_reads_a_settled_output_as_flat(tmp_path):
-    figures = _ripple(tmp_path, 0, 0, 0)
-    assert figures["ripple_na"] == pytest.approx(0, abs=1e-6)
+def test_step_reads_a_settled_cell_as_flat_and_level(tmp_path):
+    figures = _step(tmp_path)
+    assert figures["ripple_na"] == pytest.approx(0, abs=1e-3)
+    assert figures["level_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["swing_pct"] == pytest.approx(100, abs=1e-3)
     assert figures["zero_level_ua"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["positive_level_ua"] == pytest.approx(2.27, abs=1e-6)
+
+
+def test_step_fails_a_cell_that_settles_too_slowly(tmp_path):
+    # 2.25 uA decaying with 4.5 us is still 2 % of full scale 16 us to 20 us after the step
+    figures = _step(tmp_path, lag=4.5)
+    assert figures["level_error_pct"] > _limit("squarer_levels", "max")
+    assert figures["ripple_na"] > _limit("squarer_settling", "max")
+
+
+def test_step_passes_a_cell_that_settles_in_time(tmp_path):
+    figures = _step(tmp_path, lag=2)
+    assert figures["level_error_pct"] < 0.05
+    assert figures["ripple_na"] < 1
+
+
+@pytest.mark.parametrize("window", list(STEPS))
+def test_step_ripple_just_past_the_limit_in_any_window(tmp_path, window):
+    amplitude = (_limit("squarer_settling", "max") + 0.1) * 1e-9
+    figures = _step(tmp_path, output=f"{SETTLED} + {amplitude / 2} * sin(2 * pi * 1e6 * time) * {_in(window)}")
+    assert figures["ripple_na"] == pytest.approx(5.1, abs=0.02)
+    assert figures["ripple_na"] > _limit("squarer_settling", "max")
+
+
+@pytest.mark.parametrize("window", list(STEPS))
+def test_step_level_just_past_the_limit_in_any_window(tmp_path, window):
+    offset = (_limit("squarer_levels", "max") + 0.01) / 100 * FULL
+    figures = _step(tmp_path, output=f"{SETTLED} + {offset} * {_in(window)}")
+    assert figures["level_error_pct"] == pytest.approx(1.01, abs=1e-3)
+    assert figures["level_error_pct"] > _limit("squarer_levels", "max")
+
+
+@pytest.mark.parametrize("first, second", [("positive", "negative"), ("negative", "positive"), ("zero", "return")])
+def test_step_takes_the_worse_level_in_either_order(tmp_path, first, second):
+    output = f"{SETTLED} + {0.02 * FULL} * {_in(first)} - {0.005 * FULL} * {_in(second)}"
+    figures = _step(tmp_path, output=output)
+    assert figures["level_error_pct"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [("positive", "negative"), ("negative", "positive")])
+def test_step_takes_the_smaller_swing_in_either_order(tmp_path, first, second):
+    output = f"{SETTLED} - {0.3 * FULL} * {_in(first)} - {0.1 * FULL} * {_in(second)}"
+    figures = _step(tmp_path, output=output)
+    assert figures["swing_pct"] == pytest.approx(70, abs=1e-3)
+
+
+def test_step_swing_just_past_the_limit(tmp_path):
+    short = (100 - _limit("squarer_swing", "min") + 0.1) / 100 * FULL
+    figures = _step(tmp_path, output=f"{SETTLED} - {short} * ({_in('positive')} + {_in('negative')})")
+    assert figures["swing_pct"] == pytest.approx(_limit("squarer_swing", "min") - 0.1, abs=1e-3)
+    assert figures["swing_pct"] < _limit("squarer_swing", "min")
+
+
+def test_step_fails_a_cell_that_works_at_dc_and_dies_after_power_up(tmp_path):
+    figures = _step(tmp_path, output=f"v(powered) > 0.5 ? 0 : {SETTLED}")
+    assert figures["level_error_pct"] > 99
+    assert figures["swing_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["positive_dc_ua"] == figures["negative_dc_ua"] == pytest.approx(2.27, abs=1e-6)
+
+
+def test_step_fails_a_cell_stuck_at_its_power_up_value(tmp_path):
+    figures = _step(tmp_path, output=f"v(powered) > 0.5 ? 20e-9 : {SETTLED}")
+    assert figures["level_error_pct"] > 99
+    assert figures["swing_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["zero_level_ua"] == pytest.approx(0.02, abs=1e-6)
+
+
+def test_step_fails_a_cell_that_is_dead_at_dc_too(tmp_path):
+    figures = _step(tmp_path, output="0", target="0")
+    assert figures["level_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["swing_pct"] < _limit("squarer_swing", "min")
+
+
+def test_step_fails_on_a_broken_cell(tmp_path):
+    done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=SETTLED.replace("lagged", "missing"), lag=1,
+                         target=TARGET)
+    assert done.returncode != 0 or "level_error_pct" not in figures

@@ -1,0 +1,50 @@
+squarer loop gains by double injection at each cut, with 1 pF on iin
+
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Ibias vdd ib {ib}
+Iinput vdd input dc {point * ib}
+Vinput input iin 0
+Cinput iin 0 1p
+Voutput isq 0 0.1
+Vscale scale 0 {ib}
+X1 vdd vss iin ib isq squarer
+
+.include squarer_nodesets.spice
+
+* operating points, reached from iin = 0 as the transfer bench reaches them
+.control
+op
+wrnodev operating_zero.txt
+let stop = 3 * v(scale)
+let step = v(scale)
+let back = -stop
+let backstep = -step
+set stop = $&stop
+set step = $&step
+set back = $&back
+set backstep = $&backstep
+dc iinput 0 $stop $step
+wrnodev operating_positive.txt
+dc iinput 0 $back $backstep
+wrnodev operating_negative.txt
+.endc
+
+* voltage injection, then current injection, at each cut in turn; the runner may narrow the sweep
+.control
+if $?sweep = 0
+  set sweep = ( dec 25 1 10g )
+end
+set wr_singlescale
+set wr_vecnames
+foreach loop $loops
+  alter @v.x1.vloop_{$loop}[acmag] = 1
+  ac $sweep
+  wrdata {$loop}_voltage.txt v(x1.loop_{$loop})
+  alter @v.x1.vloop_{$loop}[acmag] = 0
+  alter @i.x1.iloop_{$loop}[acmag] = 1
+  ac $sweep
+  wrdata {$loop}_current.txt i(v.x1.vloop_{$loop})
+  alter @i.x1.iloop_{$loop}[acmag] = 0
+end
+.endc

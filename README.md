@@ -1,6 +1,6 @@
 # laidgauss
 
-laidgauss sizes, draws and signs off a two-quadrant current-mode Gaussian function cell on SKY130 (sky130A). The cell is built from a current squarer, a weak-inversion mirror with linear-region source degeneration and pseudo-floating-gate devices that set the width. This release carries the first block, the squarer, from its design file through netlist, layout, DRC, LVS, extraction and the transfer bench.
+laidgauss sizes, draws and signs off a two-quadrant current-mode Gaussian function cell on SKY130 (sky130A). The cell is built from a current squarer, a weak-inversion mirror with linear-region source degeneration and pseudo-floating-gate devices that set the width. This release carries the first block, the squarer, from its design file through netlist, layout, DRC, LVS, extraction and its transfer, step and loop-gain benches.
 
 ## Use
 
@@ -18,10 +18,11 @@ The project also needs `signoff`, the machine's sign-off command. It runs the ki
 | `design/CELL.toml` | device sizes and placement rows, read by the netlist template and the layout generator |
 | `templates/CELL.spice.j2` | jinja2 netlist, rendered to `build/cells/CELL.spice` (the LVS schematic) |
 | `laidgauss/` | the tool: design files, netlists, the gdstk layout generator in `laidgauss/layout/` |
-| `benches/` | ngspice decks that signoff runs |
+| `benches/` | ngspice decks that signoff runs, and the loop table of the loop-gain bench |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `doc/` | the squarer's description and the project's design review |
-| `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/`, mutants of the benches in `tests/mutants/` |
+| `studies/` | scripts of the studies that the documents quote |
 
 ## Commands
 
@@ -29,5 +30,6 @@ The project also needs `signoff`, the machine's sign-off command. It runs the ki
 |---|---|
 | `python3 -m laidgauss netlist design/squarer.toml` | renders `templates/squarer.spice.j2` into `build/cells/squarer.spice` |
 | `python3 -m laidgauss draw design/squarer.toml` | draws `build/gds/squarer.gds` from the design file and the rendered netlist, then checks its guard ring and dummies |
+| `python3 -m laidgauss.loop benches/loop.sp benches/loop.toml --cell squarer --named common` | the loop-gain bench, which signoff runs as a command at each corner |
 
 A command that meets a missing or garbled size, an unknown kit or a damaged layout prints the reason and exits with status 1.
