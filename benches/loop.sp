@@ -17,7 +17,7 @@ X1 vdd vss iin ib isq squarer
 op
 wrnodev operating_zero.txt
 let stop = 3 * v(scale)
-let step = v(scale)
+let step = v(scale) / 2
 let back = -stop
 let backstep = -step
 set stop = $&stop

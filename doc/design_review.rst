@@ -2,13 +2,15 @@ Design review
 =============
 
 This is the project's own table of the findings of the design review of the
-architecture (Design review of the architecture, findings 1 to 8), followed by the
-cases of the second review of the plan. Each row gives the failing case, its
-severity, what the project did about it and the test or run that covers it. Rows whose
-part is not built yet say so, and their items stand in ``signoff/pending``.
+architecture (Design review of the architecture, findings 1 to 8, and its second round
+on the squarer, findings 9 to 15), followed by the cases of the second review of the
+plan. Each row gives the failing case, its severity, what the project did about it and
+the test or run that covers it. Rows whose part is not built yet say so, and their
+items stand in ``signoff/pending``.
 
-The figures quoted come from ``signoff run signoff/gauss.toml`` of 2026-12-23 on this
-machine, bench ``transfer`` on the netlist that Magic extracted from the layout.
+The figures quoted come from ``signoff run signoff/gauss.toml`` of 2026-12-24 on this
+machine, in ngspice's spe mode, on the netlist that Magic extracted from the layout,
+unless a row names another run.
 
 Findings of the architecture review
 -----------------------------------
@@ -35,10 +37,10 @@ Findings of the architecture review
      - Fixed in the squarer. M1 and M2 have their sources on vss. The loop sum comes
        from the matched resistors RA and RB, which carry the same current. No PMOS
        diode sits on a loop drain. The drains are held by nfet_01v8 sense loops at
-       0.63 V to 0.76 V. The odd part of the error at 2 I_B is -0.0028 % at ff, 85 C,
-       1.32 V and +0.0018 % at ss, -40 C, 1.08 V. The squarer error is 6.79 % and
-       2.93 % at those two points, and met at 60 of 63 points. The solver's headroom
-       report is a later part.
+       0.63 V to 0.76 V. The odd part of the error at 2 I_B is +0.0018 % at ss, -40 C,
+       1.08 V and -0.0028 % at ff, 85 C, 1.32 V. The squarer error is 6.81 % at ss,
+       -40 C, 1.08 V and 2.92 % at ff, 85 C, 1.32 V, and met at 59 of 63 points. The
+       solver's headroom report is a later part.
      - Bench ``transfer`` (``error_pct``, ``odd_error_pct``) at every point. The
        headroom report belongs to the solver, pending as ``laidgauss:solver``.
    * - 3
@@ -47,10 +49,10 @@ Findings of the architecture review
      - critical
      - Fixed in part. The replica M1R and M2R has its drain at the loop voltage, PR and
        PR4 have equal drain voltages, and NO gives the residual a positive sign. The
-       residual I_sq(0) is 16.1 nA with a slope of -50.9 nA/V at ss, -40 C, 1.08 V, and
-       32.1 nA with -9.1 nA/V at ff, 85 C, 1.32 V. It stays positive at all 63 points
-       (12.3 nA to 89.5 nA). The slope reaches -282 nA/V at fs, 85 C, 1.08 V, well over
-       the budget of about 15 nA/V, so the budget is still open.
+       residual I_sq(0) is 16.3 nA with a slope of -50.5 nA/V at ss, -40 C, 1.08 V, and
+       32.1 nA with -9.1 nA/V at ff, 85 C, 1.32 V. It stays positive at the 62 points
+       that ran (12.4 nA to 89.5 nA). The slope reaches -281 nA/V at fs, 85 C, 1.08 V,
+       well over the budget of about 15 nA/V, so the budget is still open.
      - Bench ``transfer`` (``residual_na``, ``residual_slope_na_per_v``) at every
        point. Pending as ``laidgauss:squarer:residual_slope``. The static bench's
        ``line_pct_per_v`` is a later part.
@@ -91,6 +93,77 @@ Findings of the architecture review
      - ``.ci/run`` on a clean clone with an empty HOME, held to two cores of this
        machine with taskset, took 19 min 41 s and 22 min 35 s in two runs on
        2026-12-23, against the 60 minutes of the plan.
+   * - 9
+     - The gate window. The 8-unit loop device of the plan needs its large gate at
+       0.943 V at ss, 85 C, a 0.65 V drain puts it in triode there, and its own loop
+       error reaches +4.0 % at ff, -40 C.
+     - major
+     - None yet. The present squarer keeps its 14-unit loop with the sources on vss,
+       whose small gate needs -0.02 V at sf, 85 C. The redesign and the solver choose
+       units, fingers, source and drain voltages together.
+     - A later part: the solver's window and headroom table, pending as
+       ``laidgauss:solver``. Bench ``transfer`` at all 63 points, pending as
+       ``gauss:spec:squarer_error``.
+   * - 10
+     - The headroom table was planned at ss, -40 C and ff, 85 C only, and would miss
+       the worst knee and gate at ss, 85 C, fs, 85 C and sf, 85 C.
+     - major
+     - None yet. The table is to cover all fifteen process and temperature points at
+       1.08 V.
+     - A later part: the solver's table and its test at ss, 85 C, pending as
+       ``laidgauss:solver``.
+   * - 11
+     - The loop gains change with the input, 8:1 for the gate loops and 47:1 to 81:1
+       for the output device, and the first plan checked stability at one point.
+     - critical
+     - The loop-gain bench cuts each of the six loops and measures its margins at
+       I_in = -3 I_B, 0 and +3 I_B, at every corner, temperature and supply, for the
+       rows phase_margin and gain_margin. The present cell is not compensated and
+       reads -508.9 degrees and -161.2 dB at worst. Compensation belongs to the
+       redesign.
+     - Bench ``loop``, with its tests on stand-in loops and the hand check of its
+       unity-gain frequency (Squarer, Benches). Pending as ``gauss:spec:phase_margin``
+       and ``gauss:spec:gain_margin``.
+   * - 12
+     - The gate-drive budget of 1 uA could not meet a settling target of 5 nA in
+       10 us with the one-fifth rule between nested loops.
+     - major
+     - The step bench holds each level to 1 % of full scale 15.5 us to 19.5 us after
+       its step (row squarer_levels), within the 20 us of the plan. The present cell
+       oscillates and misses it by 71.7 % or more. The drivers' 2 uA and the
+       squarer's 11 uA line belong to the redesign and the cancellation path.
+     - Bench ``step`` at every point. Pending as ``gauss:spec:squarer_levels``.
+   * - 13
+     - The step bench judged only ripple, so a dead or latched cell read 0 nA and
+       passed.
+     - major
+     - The step bench compares each settled level with the dc output at the same
+       input, and requires the smaller settled step to reach the least that a cell
+       meeting squarer_error and squarer_levels can show (row squarer_swing). A cell
+       dead at dc as well, such as one with ib open, fails the swing. The fault
+       ``ib_open`` plants that case.
+     - Tests of the step bench on a dead, a stuck and an unbiased stand-in and just
+       past each limit, and mutants of its windows and level check. The fault is
+       pending as ``gauss:faults:ib_open``, since squarer_swing fails without it; with
+       it the swing reads -2.3 % at ff, -40 C, 1.2 V.
+   * - 14
+     - In 20 mismatch samples of the first layout the squarer error met 8 % in 5 of
+       17 completed runs, and the residual was cut off in 9 of 20.
+     - major
+     - None yet. The cancellation chain is sized for mismatch in a later part.
+     - A later part: the residual-sigma stretch row, pending as
+       ``laidgauss:bench:mismatch``.
+   * - 15
+     - ngspice's all mode drops the kit's HSPICE mode, so bins are chosen at the
+       other edge.
+     - major
+     - Every run reads the models in spe mode. Over the 63 transfer decks of the
+       sign-off run, spe and hsa reach the same dc state at 60 points and agree
+       within 0.002 percentage points there. hsa lands in other states at three
+       points at -40 C, 1.2 V and took 1362 s against 313 s (Squarer, Simulation
+       settings).
+     - Every sign-off run, and ``python3 studies/compatibility_mode.py`` on its
+       transfer decks.
 
 Cases of the second review
 --------------------------

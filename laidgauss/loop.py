@@ -141,8 +141,10 @@ def margins(frequency, ratio):
         raise LoopError("the frequencies must rise from above zero")
     gain = 20 * np.log10(np.abs(ratio))
     phase = np.degrees(np.unwrap(np.angle(ratio)))
-    steps = np.abs(np.diff(phase))
-    if steps.max() > 90:
+    # above the last point over -20 dB no unity crossing can lie and a gain margin exceeds 20 dB, so the phase
+    # need not be followed there
+    steps = np.abs(np.diff(phase))[:_followed(gain)]
+    if len(steps) and steps.max() > 90:
         at = int(steps.argmax())
         raise LoopError(f"the phase moves by {steps[at]:.0f} degrees between {frequency[at]:.4g} Hz and "
                         f"{frequency[at + 1]:.4g} Hz, too far to follow; the sweep is too coarse there")
@@ -240,10 +242,19 @@ def _injected(folder, loops, tag):
     return found
 
 
-def _coarse_band(frequency, ratio):
-    """The frequencies between which the phase of the ratio moves by more than 45 degrees a step, or None."""
-    steps = np.abs(np.diff(np.degrees(np.unwrap(np.angle(ratio)))))
-    jumps = np.flatnonzero(steps > 45)
+def _followed(gain):
+    """How many steps of the sweep matter: those up to the last point above -20 dB."""
+    above = np.flatnonzero(gain > -20)
+    return above[-1] if len(above) else 0
+
+
+def coarse_band(frequency, ratio):
+    """The frequencies between which the ratio moves by more than 20 degrees or 6 dB a step, or None."""
+    gain = 20 * np.log10(np.abs(ratio))
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    steps = _followed(gain)
+    jumps = np.flatnonzero((np.abs(np.diff(phase)) > 20) | (np.abs(np.diff(gain)) > 6))
+    jumps = jumps[jumps < steps]
     return (frequency[jumps[0]], frequency[jumps[-1] + 1]) if len(jumps) else None
 
 
@@ -276,13 +287,15 @@ def run(deck, loops, cell, named, folder, header, netlist):
             return _injected(folder, names, tag)
 
         swept = inject([loop.name for loop in loops], "", _label(point))
-        # where a resonance turns the phase too fast for the sweep, the band is swept again 10, 100 and 1000 times finer
+        # where a resonance moves the ratio too fast for the sweep, the band is swept again 16, 160 and 1600 times finer
         for density in (400, 4000, 40000):
-            bands = {name: band for name, data in swept.items() if (band := _coarse_band(*data))}
+            bands = {name: band for name, data in swept.items() if (band := coarse_band(*data))}
             if not bands:
                 break
             low, high = min(band[0] for band in bands.values()), max(band[1] for band in bands.values())
-            finer = inject(sorted(bands), f"dec {density} {low:.6g} {high:.6g}", f"{_label(point)}_{density}")
+            # a narrow band still gets 20 points
+            count = max(density, math.ceil(20 / math.log10(high / low)))
+            finer = inject(sorted(bands), f"dec {count} {low:.9g} {high:.9g}", f"{_label(point)}_{density}")
             for name, (frequency, ratio) in finer.items():
                 merged = np.concatenate([swept[name][0], frequency]), np.concatenate([swept[name][1], ratio])
                 order = np.unique(merged[0], return_index=True)[1]

@@ -118,10 +118,30 @@ def test_margins_refuse_a_sweep_that_ends_above_unity():
         loop.margins(FREQUENCY[:100], _two_pole(FREQUENCY[:100], 1000, 1e3, 1e6))
 
 
-def test_margins_refuse_a_phase_jump_that_they_cannot_follow():
-    coarse = np.logspace(-1, 10, 12)
+COARSE = np.logspace(0, 10, 251)
+
+
+def test_coarse_band_leaves_a_smooth_loop_alone():
+    assert loop.coarse_band(COARSE, _two_pole(COARSE, 1000, 1e3, 1e6)) is None
+
+
+@pytest.mark.parametrize("phase_jump, gain_jump", [(25, 0), (0, 7)])
+def test_coarse_band_finds_a_fast_step_near_unity(phase_jump, gain_jump):
+    ratio = _two_pole(COARSE, 1000, 1e3, 1e6) * np.where(COARSE > 1.5e5, 10 ** (gain_jump / 20) * np.exp(-1j * np.radians(phase_jump)), 1)
+    low, high = loop.coarse_band(COARSE, ratio)
+    assert low < 1.5e5 < high and high / low < 1.2
+
+
+def test_coarse_band_passes_over_a_step_far_below_unity():
+    ratio = _two_pole(COARSE, 1000, 1e3, 1e6) * np.where(COARSE > 1e9, np.exp(-1j * np.radians(120)), 1)
+    assert loop.coarse_band(COARSE, ratio) is None
+    assert loop.margins(COARSE, ratio).phase_deg == pytest.approx(_two_pole_margin(1000, 1e3, 1e6)[0], abs=0.5)
+
+
+def test_margins_refuse_a_jump_near_unity_that_they_cannot_follow():
+    ratio = _two_pole(COARSE, 1000, 1e3, 1e6) * np.where(COARSE > 1.5e5, np.exp(-1j * np.radians(120)), 1)
     with pytest.raises(loop.LoopError, match="too coarse"):
-        loop.margins(coarse, _two_pole(coarse, 1e6, 1e3, 1e3) * np.exp(-1j * coarse / 1e6))
+        loop.margins(COARSE, ratio)
 
 
 @pytest.mark.parametrize("frequency, ratio", [
@@ -335,7 +355,9 @@ def _limits():
 
 
 def _kit_header():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's models can't be found")
     library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
     if not library.is_file():
         pytest.fail(f"the kit's model library {library} is missing")
@@ -368,6 +390,30 @@ def test_bench_fails_on_a_cell_that_lacks_a_net_of_the_nodesets(tmp_path, monkey
     nets = "g1 g2 c d1 sum dr y1 y2 y3 y4 y5 z4 z5 vbp".split()
     with pytest.raises(loop.LoopError, match="Nodeset on non-existent node"):
         _bench(tmp_path, monkeypatch, "resonant.spice.j2", "resonant.toml", "buffer", _ideal_header(), nets=nets)
+
+
+@pytest.mark.parametrize("text, says", [
+    (" frequency v(x) v(x)\n 1 2 three\n", "not a table of numbers"),
+    (" frequency v(x)\n 1 2\n 2 3\n 3 4\n", "has 2 columns"),
+    (" frequency v(x) v(x)\n 1 2 3\n", "has 3 columns and 1 rows"),
+])
+def test_injection_data_refuses_garbled_files(tmp_path, text, says):
+    (tmp_path / "one_voltage.txt").write_text(text)
+    (tmp_path / "one_current.txt").write_text(" frequency i i\n 1 0 0\n 2 0 0\n 3 0 0\n")
+    with pytest.raises(loop.LoopError, match=says):
+        loop._injected(tmp_path, ["one"], "zero")
+
+
+def test_injection_data_must_exist(tmp_path):
+    with pytest.raises(loop.LoopError, match="wrote no one_voltage.txt"):
+        loop._injected(tmp_path, ["one"], "zero")
+
+
+def test_bench_fails_without_its_header(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    with pytest.raises(loop.LoopError, match="does not exist"):
+        loop.run(DECK, [loop.Loop("inner", "m", "gate")], "cell", "inner", tmp_path, tmp_path / "none.spice",
+                 tmp_path / "cells.spice")
 
 
 def test_command_fails_without_signoff_environment(monkeypatch, capsys):
