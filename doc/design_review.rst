@@ -39,7 +39,7 @@ Findings of the architecture review
        diode sits on a loop drain. The drains are held by nfet_01v8 sense loops at
        0.63 V to 0.76 V. The odd part of the error at 2 I_B is +0.0018 % at ss, -40 C,
        1.08 V and -0.0028 % at ff, 85 C, 1.32 V. The squarer error is 6.81 % at ss,
-       -40 C, 1.08 V and 2.92 % at ff, 85 C, 1.32 V, and met at 59 of 63 points. The
+       -40 C, 1.08 V and 2.92 % at ff, 85 C, 1.32 V, and met at 58 of 63 points. The
        solver's headroom report is a later part.
      - Bench ``transfer`` (``error_pct``, ``odd_error_pct``) at every point. The
        headroom report belongs to the solver, pending as ``laidgauss:solver``.
@@ -87,12 +87,15 @@ Findings of the architecture review
    * - 8
      - The CI estimate left out the transient benches.
      - minor
-     - The first transient bench, ``step``, has landed. A full sign-off run took 6 min
-       35 s of wall time on this machine's 8 cores (50 min of processor time), of
-       which the 63 transfer runs and 7 step runs are nearly all.
+     - The step bench runs at all 63 points, beside the loop-gain bench, and each
+       fault reruns its row at all of them. ``.ci/run`` runs signoff with three jobs a
+       core, so that the step bench's fault does not run on one core while the other
+       idles. The oscillating cell makes the transients and the loop sweeps long
+       (Squarer, Results).
      - ``.ci/run`` on a clean clone with an empty HOME, held to two cores of this
-       machine with taskset, took 19 min 41 s and 22 min 35 s in two runs on
-       2026-12-23, against the 60 minutes of the plan.
+       machine with taskset, took 51 min 42 s on 2026-12-24, against the 60 minutes
+       of the plan. An earlier commit of the same day, with one job a core and a
+       coarser refinement of the loop sweeps, took 55 min 40 s.
    * - 9
      - The gate window. The 8-unit loop device of the plan needs its large gate at
        0.943 V at ss, 85 C, a 0.65 V drain puts it in triode there, and its own loop
@@ -119,7 +122,7 @@ Findings of the architecture review
      - The loop-gain bench cuts each of the six loops and measures its margins at
        I_in = -3 I_B, 0 and +3 I_B, at every corner, temperature and supply, for the
        rows phase_margin and gain_margin. The present cell is not compensated and
-       reads -508.9 degrees and -161.2 dB at worst. Compensation belongs to the
+       reads -511.0 degrees and -149.4 dB at worst. Compensation belongs to the
        redesign.
      - Bench ``loop``, with its tests on stand-in loops and the hand check of its
        unity-gain frequency (Squarer, Benches). Pending as ``gauss:spec:phase_margin``
@@ -145,7 +148,7 @@ Findings of the architecture review
      - Tests of the step bench on a dead, a stuck and an unbiased stand-in and just
        past each limit, and mutants of its windows and level check. The fault is
        pending as ``gauss:faults:ib_open``, since squarer_swing fails without it; with
-       it the swing reads -2.3 % at ff, -40 C, 1.2 V.
+       it the swing reads 2.7 % or less at every point.
    * - 14
      - In 20 mismatch samples of the first layout the squarer error met 8 % in 5 of
        17 completed runs, and the residual was cut off in 9 of 20.

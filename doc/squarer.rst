@@ -89,9 +89,9 @@ Every cut lies on a net that keeps its schematic name in the extracted netlist, 
 loop of this cell has to be cut anywhere else. The diode-connected devices PB, PD4, PD5
 and NBN each close a loop of one node inside a mirror, and are not cut.
 
-The cell is unstable. The step bench and the loop-gain bench of the run given under
-Results show negative phase margins on five of the six loops and an output that
-oscillates by 14 uA to 48 uA peak to peak at every point.
+The cell is unstable. In the run given under Results, five of the six loops have
+negative margins at every point and the sixth at one, and the output oscillates by
+14 uA to 48 uA peak to peak at every point.
 
 Benches
 -------
@@ -101,6 +101,11 @@ the seven corners, at -40 C, 27 C and 85 C and at 1.08 V, 1.2 V and 1.32 V. Each
 its operating point at ``iin = 0`` from the nodesets of ``benches/squarer_nodesets.spice``
 and reaches ``+3 ib`` and ``-3 ib`` from there in steps of ``ib / 2``, as a dc sweep. The
 cell has more than one dc state, so all three benches reach each input the same way.
+The nodesets put every named net near its level at tt, 27 C. From them the transfer
+bench of the run under Results reaches the intended state at 61 of the 63 points. At
+ss_rc_low, -40 C, 1.32 V it lands in another, where ``error_pct`` reads 98.3 %, as it
+does under hsa, and at ss, -40 C, 1.2 V an error of ngspice voids the run (Simulation
+settings).
 
 Transfer
 ~~~~~~~~
@@ -192,8 +197,9 @@ Simulation settings
 
 Every run reads the kit's models in ngspice's spe compatibility mode. signoff sets the
 kit's hsa, and the configuration's ``init`` replaces it. The two modes were compared on
-the transfer decks of the sign-off run given under Results, rerun by
-``python3 studies/compatibility_mode.py '.*' --modes "hsa spe" -j 8`` on this machine.
+the transfer decks of a sign-off run of 2026-12-24 on this machine, whose transfer
+figures equal those of the run given under Results, rerun by
+``python3 studies/compatibility_mode.py '.*' --modes "hsa spe" -j 8``.
 
 * At 60 of the 63 points both modes reach the same dc state and agree within 0.002
   percentage points of ``error_pct``. At tt, 27 C, 1.2 V they read 4.50791 % and
@@ -211,8 +217,7 @@ the transfer decks of the sign-off run given under Results, rerun by
 KLU was tried as the solver. It refuses a nodeset on a node whose matrix entry it has
 not built, which aborts the loop-gain bench's ac runs, and under hsa at tt, 27 C, 1.2 V,
 with the earlier nodesets on eight nets, it reached another dc state (913 %), so the
-default solver stays. Every simulation sets
-gmin to 1e-15 S through ``[spice] options``.
+default solver stays. Every simulation sets gmin to 1e-15 S through ``[spice] options``.
 
 Limits of this design
 ---------------------
@@ -264,4 +269,42 @@ Eleven devices, NA1 to NA5, ND1, ND2, NB4, NB5, NBN and NO, are nfet_01v8, which
 one of the specification's devices. The two-row layout covers 37,497 um^2, against the
 20,000 um^2 of the area row for the whole Gaussian cell. Both stand in
 ``signoff/pending``.
+
+Results
+-------
+
+The figures of this section come from ``.ci/run`` on a clean clone with an empty HOME,
+held to two cores of this machine with taskset, on 2026-12-24, whose sign-off run
+measured the extracted netlist at all 63 points in spe mode. Its last line was SIGNOFF
+OPEN. Every row below is missed and stands in ``signoff/pending``.
+
+================  ==============  ==============================  ======================
+row               worst           where                           range over the points
+================  ==============  ==============================  ======================
+squarer_error     98.3 %          ss_rc_low, -40 C, 1.32 V        1.6 % to 98.3 %
+squarer_settling  47,940 nA       ff_rc_high, -40 C, 1.32 V       14,488 nA to 47,940 nA
+squarer_levels    228.6 %         ff, -40 C, 1.32 V               71.7 % to 228.6 %
+squarer_swing     -122.3 %        ff_rc_high, 85 C, 1.2 V         -122.3 % to 35.2 %
+phase_margin      -511.0 deg      fs, 85 C, 1.32 V                -511.0 deg to -206.0 deg
+gain_margin       -149.4 dB       sf, 85 C, 1.32 V                -149.4 dB to -45.5 dB
+================  ==============  ==============================  ======================
+
+The squarer error is 14.3 % to 14.4 % at sf, 85 C at the three supplies, and 98.3 % at
+ss_rc_low, -40 C, 1.32 V, where the operating point lies in another dc state (Benches).
+It meets the row at the other 58 points. The run at ss, -40 C, 1.2 V gave no value
+(Simulation settings).
+
+Loops gate1, gate2, common, replica and output have negative phase and gain margins at
+every point. Loop bias has its only negative margins at ff_rc_high, -40 C, 1.08 V
+(-16.9 degrees and -7.6 dB), at ``iin = -3 ib``, where its return ratio peaks at
++13.7 dB near 1.45 MHz. The unity-gain frequency of loop common at ``iin = 0`` lies
+between 1.27 MHz and 1.77 MHz.
+
+The sign-off part of that run took 36 min 35 s for the 13 rows and 14 min 42 s for the
+three faults, and the whole of ``.ci/run`` 51 min 42 s. signoff ran three jobs a core, so
+the run times summed from its folders and divided by three estimate the processor time:
+about 33 minutes for the 63 step runs, 34 for the 63 loop-gain runs and 5.5 for the 63
+transfer runs. Each fault reruns its row at all 63 points, so the step bench is paid
+twice. The oscillating output keeps every transient step short and makes the loop-gain
+bench sweep its resonances finer, which is most of that time.
 
