@@ -6,6 +6,8 @@ from pathlib import Path
 import jinja2
 import pytest
 
+from stand_ins import NETS, limit
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "standin"
 IB = 2e-6
@@ -18,7 +20,7 @@ SQUARE = "i(vhold) * i(vhold) / 16e-6"
 def _run(tmp_path, bench, standin, vdd=1.2, **values):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    cell = jinja2.Template((CASES / standin).read_text(), undefined=jinja2.StrictUndefined).render(**values)
+    cell = jinja2.Template((CASES / standin).read_text(), undefined=jinja2.StrictUndefined).render(nets=NETS, **values)
     (tmp_path / "cell.spice").write_text(cell)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     shutil.copy(ROOT / "benches" / "squarer_nodesets.spice", tmp_path)
@@ -43,7 +45,7 @@ def test_transfer_reads_zero_for_an_exact_square(tmp_path):
     assert abs(figures["odd_error_pct"]) < 1e-6
 
 
-def test_transfer_just_past_the_limit(tmp_path):
+def test_transfer_just_past_thelimit(tmp_path):
     # an error of 8.1 % of full scale at every input except zero, on both sides
     figures = _transfer(tmp_path, f"{SQUARE} + 0.081 * {FULL} * (abs(i(vhold)) > 1e-9)")
     assert figures["error_pct"] == pytest.approx(8.1, abs=1e-3)
@@ -75,13 +77,6 @@ TARGET = f"({SQUARE} + 20e-9) * 1e6"
 SETTLED = "v(lagged) * 1e-6"
 
 
-def _limit(name, bound):
-    import tomllib
-
-    rows = tomllib.loads((ROOT / "signoff" / "gauss.toml").read_text())["spec"]
-    return next(row[bound] for row in rows if row["name"] == name)
-
-
 def _step(tmp_path, output=SETTLED, lag=1, target=TARGET):
     # lag is the stand-in's time constant in microseconds
     done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=output, lag=lag, target=target)
@@ -106,8 +101,8 @@ def test_step_reads_a_settled_cell_as_flat_and_level(tmp_path):
 def test_step_fails_a_cell_that_settles_too_slowly(tmp_path):
     # 2.25 uA decaying with 4.5 us is still 2 % of full scale 16 us to 20 us after the step
     figures = _step(tmp_path, lag=4.5)
-    assert figures["level_error_pct"] > _limit("squarer_levels", "max")
-    assert figures["ripple_na"] > _limit("squarer_settling", "max")
+    assert figures["level_error_pct"] > limit("squarer_levels", "max")
+    assert figures["ripple_na"] > limit("squarer_settling", "max")
 
 
 def test_step_passes_a_cell_that_settles_in_time(tmp_path):
@@ -118,18 +113,18 @@ def test_step_passes_a_cell_that_settles_in_time(tmp_path):
 
 @pytest.mark.parametrize("window", list(STEPS))
 def test_step_ripple_just_past_the_limit_in_any_window(tmp_path, window):
-    amplitude = (_limit("squarer_settling", "max") + 0.1) * 1e-9
+    amplitude = (limit("squarer_settling", "max") + 0.1) * 1e-9
     figures = _step(tmp_path, output=f"{SETTLED} + {amplitude / 2} * sin(2 * pi * 1e6 * time) * {_in(window)}")
     assert figures["ripple_na"] == pytest.approx(5.1, abs=0.02)
-    assert figures["ripple_na"] > _limit("squarer_settling", "max")
+    assert figures["ripple_na"] > limit("squarer_settling", "max")
 
 
 @pytest.mark.parametrize("window", list(STEPS))
 def test_step_level_just_past_the_limit_in_any_window(tmp_path, window):
-    offset = (_limit("squarer_levels", "max") + 0.01) / 100 * FULL
+    offset = (limit("squarer_levels", "max") + 0.01) / 100 * FULL
     figures = _step(tmp_path, output=f"{SETTLED} + {offset} * {_in(window)}")
     assert figures["level_error_pct"] == pytest.approx(1.01, abs=1e-3)
-    assert figures["level_error_pct"] > _limit("squarer_levels", "max")
+    assert figures["level_error_pct"] > limit("squarer_levels", "max")
 
 
 @pytest.mark.parametrize("first, second", [("positive", "negative"), ("negative", "positive"), ("zero", "return")])
@@ -146,11 +141,11 @@ def test_step_takes_the_smaller_swing_in_either_order(tmp_path, first, second):
     assert figures["swing_pct"] == pytest.approx(70, abs=1e-3)
 
 
-def test_step_swing_just_past_the_limit(tmp_path):
-    short = (100 - _limit("squarer_swing", "min") + 0.1) / 100 * FULL
+def test_step_swing_just_past_thelimit(tmp_path):
+    short = (100 - limit("squarer_swing", "min") + 0.1) / 100 * FULL
     figures = _step(tmp_path, output=f"{SETTLED} - {short} * ({_in('positive')} + {_in('negative')})")
-    assert figures["swing_pct"] == pytest.approx(_limit("squarer_swing", "min") - 0.1, abs=1e-3)
-    assert figures["swing_pct"] < _limit("squarer_swing", "min")
+    assert figures["swing_pct"] == pytest.approx(limit("squarer_swing", "min") - 0.1, abs=1e-3)
+    assert figures["swing_pct"] < limit("squarer_swing", "min")
 
 
 def test_step_fails_a_cell_that_works_at_dc_and_dies_after_power_up(tmp_path):
@@ -170,7 +165,7 @@ def test_step_fails_a_cell_stuck_at_its_power_up_value(tmp_path):
 def test_step_fails_a_cell_that_is_dead_at_dc_too(tmp_path):
     figures = _step(tmp_path, output="0", target="0")
     assert figures["level_error_pct"] == pytest.approx(0, abs=1e-6)
-    assert figures["swing_pct"] < _limit("squarer_swing", "min")
+    assert figures["swing_pct"] < limit("squarer_swing", "min")
 
 
 def test_step_fails_on_a_broken_cell(tmp_path):

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from laidgauss import loop
+from stand_ins import NETS, limit
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "loop"
@@ -265,9 +266,9 @@ def _spice_setup(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
 
 
-def _bench(tmp_path, monkeypatch, template, table, named, header, **values):
+def _bench(tmp_path, monkeypatch, template, table, named, header, nets=NETS, **values):
     _spice_setup(tmp_path, monkeypatch)
-    cell = jinja2.Template((CASES / template).read_text(), undefined=jinja2.StrictUndefined).render(**values)
+    cell = jinja2.Template((CASES / template).read_text(), undefined=jinja2.StrictUndefined).render(nets=nets, **values)
     (tmp_path / "cells.spice").write_text(cell)
     (tmp_path / "header.spice").write_text(header)
     folder = tmp_path / "run"
@@ -310,9 +311,8 @@ def test_bench_measures_a_loaded_cut(tmp_path, monkeypatch):
 def test_bench_fails_the_same_loop_with_its_sense_swapped(tmp_path, monkeypatch):
     _, figures = _bench(tmp_path, monkeypatch, "ideal.spice.j2", "ideal.toml", "buffer", _ideal_header(),
                         sense=1, rin=1e15, first=FIRST, second=SECOND)
-    limits = _limits()
-    assert figures["phase_margin_deg"] < limits["phase_margin"]
-    assert figures["gain_margin_db"] < limits["gain_margin"]
+    assert figures["phase_margin_deg"] < limit("phase_margin", "min")
+    assert figures["gain_margin_db"] < limit("gain_margin", "min")
 
 
 CENTER = 1 / (2 * math.pi * math.sqrt(25.33e-6 * 1e-9))
@@ -335,8 +335,7 @@ def _where(function, low, high):
 
 
 def test_bench_follows_a_sharp_resonance_by_sweeping_it_finer(tmp_path, monkeypatch):
-    nets = "g1 g2 c d1 sum dr y1 y2 y3 y4 y5 z4 z5 vbp vbn".split()
-    results, _ = _bench(tmp_path, monkeypatch, "resonant.spice.j2", "resonant.toml", "buffer", _ideal_header(), nets=nets)
+    results, _ = _bench(tmp_path, monkeypatch, "resonant.spice.j2", "resonant.toml", "buffer", _ideal_header())
     crossing = _where(lambda f: _resonant(f)[1] + 180, 1e5, 1e7)
     unity = _where(lambda f: _resonant(f)[0] - 1, 10, 1e5)
     margin = -20 * math.log10(_resonant(crossing)[0])
@@ -345,13 +344,6 @@ def test_bench_follows_a_sharp_resonance_by_sweeping_it_finer(tmp_path, monkeypa
         assert results["buffer"][point].gain_db == pytest.approx(margin, abs=0.02)
         assert results["buffer"][point].phase_deg == pytest.approx(180 + _resonant(unity)[1], abs=0.1)
     assert (tmp_path / "run" / "injection_zero_400.sp").is_file()
-
-
-def _limits():
-    import tomllib
-
-    rows = tomllib.loads((ROOT / "signoff" / "gauss.toml").read_text())["spec"]
-    return {row["name"]: row["min"] for row in rows if row["name"] in ("phase_margin", "gain_margin")}
 
 
 def _kit_header():
@@ -371,7 +363,7 @@ def test_unity_gain_frequency_against_hand_calculation(tmp_path, monkeypatch):
     # the device's own transconductance at the bench's operating point, from a separate op
     point = tmp_path / "point"
     point.mkdir()
-    cell = jinja2.Template((CASES / "transistor.spice.j2").read_text()).render(load=load)
+    cell = jinja2.Template((CASES / "transistor.spice.j2").read_text()).render(nets=NETS, load=load)
     (point / "op.sp").write_text(f"transconductance\n{_kit_header()}{cell}\nVsupply vdd 0 1.2\n"
                                  "X1 vdd 0 iin ib isq squarer\n.control\nop\n"
                                  "print @m.x1.xdevice.msky130_fd_pr__nfet_01v8_lvt[gm]\n.endc\n.end\n")
@@ -387,9 +379,8 @@ def test_bench_fails_on_a_cell_that_lacks_the_cut_net(tmp_path, monkeypatch):
 
 
 def test_bench_fails_on_a_cell_that_lacks_a_net_of_the_nodesets(tmp_path, monkeypatch):
-    nets = "g1 g2 c d1 sum dr y1 y2 y3 y4 y5 z4 z5 vbp".split()
     with pytest.raises(loop.LoopError, match="Nodeset on non-existent node"):
-        _bench(tmp_path, monkeypatch, "resonant.spice.j2", "resonant.toml", "buffer", _ideal_header(), nets=nets)
+        _bench(tmp_path, monkeypatch, "resonant.spice.j2", "resonant.toml", "buffer", _ideal_header(), nets=NETS[:-1])
 
 
 @pytest.mark.parametrize("text, says", [
