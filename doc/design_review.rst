@@ -101,9 +101,11 @@ Findings of the architecture review
        0.943 V at ss, 85 C, a 0.65 V drain puts it in triode there, and its own loop
        error reaches +4.0 % at ff, -40 C.
      - major
-     - None yet. The present squarer keeps its 14-unit loop with the sources on vss,
-       whose small gate needs -0.02 V at sf, 85 C. The redesign and the solver choose
-       units, fingers, source and drain voltages together.
+     - In part. The second design puts the loop, its copies and M3 on ``vs``, about
+       0.1 V above vss, with 6-unit, 4-finger devices and every drain on ``vd``. Its
+       gates stay between 0.098 V and 0.794 V at 1.08 V, but M1, M2 and P1 lose
+       saturation at sf, 85 C and fs, 85 C (Squarer, Gate window and headroom). The
+       solver is to choose units, fingers, source and drain voltages together.
      - A later part: the solver's window and headroom table, pending as
        ``laidgauss:solver``. Bench ``transfer`` at all 63 points, pending as
        ``gauss:spec:squarer_error``.
@@ -111,8 +113,9 @@ Findings of the architecture review
      - The headroom table was planned at ss, -40 C and ff, 85 C only, and would miss
        the worst knee and gate at ss, 85 C, fs, 85 C and sf, 85 C.
      - major
-     - None yet. The table is to cover all fifteen process and temperature points at
-       1.08 V.
+     - ``studies/gate_window.py`` gives the window and V_DS - V_DSsat of the cell at
+       all fifteen process and temperature points at 1.08 V, and its table is in the
+       squarer description. Pending as ``laidgauss:squarer:headroom``.
      - A later part: the solver's table and its test at ss, 85 C, pending as
        ``laidgauss:solver``.
    * - 11
@@ -121,9 +124,10 @@ Findings of the architecture review
      - critical
      - The loop-gain bench cuts each of the six loops and measures its margins at
        I_in = -3 I_B, 0 and +3 I_B, at every corner, temperature and supply, for the
-       rows phase_margin and gain_margin. The present cell is not compensated and
-       reads -511.0 degrees and -149.4 dB at worst. Compensation belongs to the
-       redesign.
+       rows phase_margin and gain_margin. The second design has four loops, each
+       compensated with a MIM capacitor, and still reads -213.6 degrees and -87.0 dB at
+       worst, since its common loop crosses unity near the gate loops (Squarer,
+       Attempts).
      - Bench ``loop``, with its tests on stand-in loops and the hand check of its
        unity-gain frequency (Squarer, Benches). Pending as ``gauss:spec:phase_margin``
        and ``gauss:spec:gain_margin``.

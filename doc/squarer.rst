@@ -3,8 +3,10 @@ Squarer
 
 The squarer takes a bidirectional input current on ``iin`` and sources
 ``isq = iin^2 / (8 ib)`` from ``isq``. It is the first block of the Gaussian cell and is
-signed off on its own. Its sizes are in ``design/squarer.toml``, its netlist is
-``templates/squarer.spice.j2`` and its layout is drawn by ``laidgauss draw``.
+signed off on its own. Its sizes are written directly into ``design/squarer.toml`` until
+the solver lands, its netlist is ``templates/squarer.spice.j2`` and its layout is drawn
+by ``laidgauss draw``. This is the second design of the cell. The first one oscillated
+at every corner, and its record is kept under First design.
 
 Ports
 -----
@@ -14,84 +16,127 @@ port    direction  meaning
 ======  =========  =============================================================
 vdd     supply     1.08 V to 1.32 V
 vss     supply     ground and substrate, tied to the p+ guard ring
-iin     in/out     input current, -3 ib to +3 ib, into a node held near 0.7 V
-ib      in         bias current I_B = 2 uA, sourced from vdd
+iin     in/out     input current, -3 ib to +3 ib, into the source of the cascode PK2,
+                   a node near 0.85 V
+ib      in         bias current I_B = 2 uA, sourced from vdd into the diode NB
 isq     out        squared current, sourced into a node near 0.1 V
 ======  =========  =============================================================
 
 Translinear loop
 ----------------
 
-M1, M2 and M3 are equal nfet_03v3_nvt arrays of 4 fingers, each a series stack of
-14 devices of 0.42/0.9 um, with their sources on vss. The gates of M1 and M2 are
-joined by the matched poly resistors RA and RB, 4.1 Mohm each. M3's gate sits at their
-midpoint ``c``. Since no current leaves ``c``, both resistors carry the same current and
-``V_G1 + V_G2 = 2 V_C``. M3 carries ``ib``. In strong inversion this gives
-``sqrt(I_D1) + sqrt(I_D2) = 2 sqrt(I_B)``, and with ``I_D2 - I_D1 = I_in`` the sum
-``I_D1 + I_D2`` is ``2 I_B + I_in^2 / (8 I_B)``.
+M1, M2 and M3 are equal nfet_03v3_nvt arrays of 4 fingers, each a series stack of 6
+devices of 0.42/0.9 um. Their sources share the node ``vs``, which the poly resistor RS
+holds near 0.1 V above vss with the current of the loop and its copies. All of them sit
+in the substrate, so the body effect is common to the loop. The gates of M1 and M2 are
+joined by the matched poly resistors RA and RB, 6.4 Mohm each, and M3's gate sits at
+their midpoint ``c``. In strong inversion this gives ``sqrt(I_D1) + sqrt(I_D2) =
+2 sqrt(I_M3)``, and with ``I_D2 - I_D1 = I_in`` the sum ``I_D1 + I_D2`` is
+``2 I_M3 + I_in^2 / (8 I_M3)``.
 
-The native device shows a large drain-induced shift of its threshold, so every loop,
-copy and replica drain is held at one voltage. Each such node drives the gate of an
-nfet_01v8 sense device NA1 to NA5 (0.42/16 um) biased at about 60 nA, so each node
-settles at that device's V_GS, 0.63 V to 0.76 V over the corners. No PMOS diode sits on
-a loop drain.
+PM3 feeds M3 with I_B, copied from the diode NB on the ``ib`` pin through NBP and PB. P1
+and P2 are equal, so ``I_D2 - I_D1`` is the input current. They reach the loop drains
+through the cascodes PK1 and PK2, and the input enters on the source of PK2, so the
+1 pF of the input source does not load the drain that gate2 holds. PK1 gives P1 the
+same kind of drain as P2, which keeps the two currents equal when I_D1 and I_D2 differ.
 
-================  ==========  ===============================================
-loop              node held   acts on
-================  ==========  ===============================================
-NA1               d1          the pull-down ND1 of M1's gate g1
-NA2               iin         the pull-down ND2 of M2's gate g2
-NA3               ib          the gate of P1 and P2, which feed d1 and iin
-NA4, PD4, PM4     dr          the gate of PR and PR4
-NA5, PD5, PM5     sum         the gate of PO and the output device POUT
-================  ==========  ===============================================
+Drain reference and regulation
+------------------------------
 
-P1 and P2 are equal, so ``I_D2 - I_D1`` is the input current. PS1 and PS2 pull the
-gates up with about 190 nA, which lets ND1 and ND2 take either gate down to a few
-millivolts.
+Every loop drain is held at the reference ``vd``. ``vd`` is the drain of NVD, a
+diode-connected stack of 24 loop units on ``vs``, plus the drop across RV, so that it
+follows the knee of the loop device over process and temperature. RX above it sets
+``vx``, from which the diode PKR gives the cascodes' gate voltage ``vk``.
+
+Four loops hold the drains. Each of the three gate and output drivers is a pair of
+nfet_01v8_lvt of 1/1 um with a 250 nA tail, whose sensed side feeds a pfet_01v8_lvt
+diode copied onto the output and whose output is pulled down by half the tail.
+
+=======  ============  =============================  ===================================
+loop     sensed node   drives                         compensation
+=======  ============  =============================  ===================================
+gate1    d1            g1, the gate of M1 and M1C     CC1, 0.2 pF from g1 to d1 through RZ1
+gate2    d2            g2, the gate of M2 and M2C     CC2, 0.2 pF from g2 to d2 through RZ2
+common   d3            the mirror PD3 of P1 and P2    CD3, 3 pF from d3 to vss
+output   sum           y5, the gate of PO and POUT    CC5, 1.5 pF from y5 to sum through RZ5
+=======  ============  =============================  ===================================
+
+The common loop's pair drives the diode PD3 directly, and P1 and P2 copy it sixteen
+times. PS3 adds 250 nA into PD3's node, so that the pair is balanced at ``iin = 0``
+and stays within about 32 mV of balance over the input range. The common loop
+therefore holds ``d3`` near ``vd`` rather than on it.
 
 Output and cancellation
 -----------------------
 
-M1C and M2C copy the loop currents into ``sum``. The replica M1R and M2R, one finger
-each with their gates on ``c`` and their drain ``dr`` at the loop voltage, carry
-``I_B / 2``. PR feeds them, and PR4, four times PR, returns ``2 I_B`` into ``sum``. PO
-takes the rest, which POUT copies to ``isq``. NO sinks about 15 nA from ``sum`` so that
-PO always conducts. This is the deliberate positive residual of the design review,
+M1C and M2C, half of M1 and M2, copy the loop currents into ``sum``, which carries
+``I_M3 + I_in^2 / (16 I_M3)``. PR4, equal to PM3 and with its drain at the same
+voltage, returns I_B into ``sum``, so M3 itself is the replica at ``iin = 0``. PO takes
+the rest, which POUT copies twice to ``isq``. NO sinks a few nanoamperes from ``sum`` so
+that PO always conducts, the deliberate positive residual of the design review,
 finding 3.
 
-Bias
-----
+The compensation capacitors are cap_mim_m3_1, drawn in a bay to the right of the two
+device rows. The plan puts them over the devices. The kit's rule capm.10 forbids a capm
+edge across diffusion, poly, li, met1 or a well, and neither deck that signoff runs
+checks it, so the generator keeps them clear of every device instead.
 
-MB, a replica unit of twice the stack length with its gate on ``c``, sets the current
-of the PMOS diode PB. PL1 to PL3 and PBN copy it at a quarter, and NBN turns it into the
-gate voltage ``vbn`` of NB4, NB5 and NO. The cell starts from ``ib`` alone.
+Gate window and headroom
+------------------------
 
-Stability
----------
+The table gives the loop gates at the ends of the input range and the least
+V_DS - V_DSsat of the listed devices over ``iin = -3 ib``, 0 and ``+3 ib`` at the five
+processes and three temperatures at 1.08 V. It comes from
+``python3 studies/gate_window.py -j 4``, run on the schematic netlist of this design on
+2026-12-24. V_DSsat is the kit model's value for the device at the drain end of a
+stack, where a stack leaves saturation first.
 
-Besides the five regulation loops of the table above, a sixth runs from ``c`` through
-MB, ``vbp`` and PL3 into ``y3``. The loop-gain bench cuts each loop at the terminals
-below and measures its return ratio there, with the other loops closed.
+=========  ===========  ===========  ===========  ===========
+point      g1, +3 ib    g2, -3 ib    g1, -3 ib    g2, +3 ib
+=========  ===========  ===========  ===========  ===========
+tt -40 C   0.304 V      0.299 V      0.639 V      0.658 V
+tt 27 C    0.252 V      0.250 V      0.651 V      0.676 V
+tt 85 C    0.207 V      0.207 V      0.656 V      0.687 V
+ss -40 C   0.351 V      0.349 V      0.715 V      0.745 V
+ss 27 C    0.302 V      0.306 V      0.728 V      0.772 V
+ss 85 C    0.258 V      0.268 V      0.733 V      0.791 V
+ff -40 C   0.257 V      0.252 V      0.565 V      0.578 V
+ff 27 C    0.204 V      0.199 V      0.573 V      0.590 V
+ff 85 C    0.160 V      0.155 V      0.576 V      0.596 V
+sf -40 C   0.202 V      0.196 V      0.540 V      0.556 V
+sf 27 C    0.150 V      0.145 V      0.558 V      0.574 V
+sf 85 C    0.103 V      0.098 V      0.566 V      0.585 V
+fs -40 C   0.404 V      0.405 V      0.718 V      0.759 V
+fs 27 C    0.353 V      0.361 V      0.721 V      0.778 V
+fs 85 C    0.319 V      0.326 V      0.723 V      0.794 V
+=========  ===========  ===========  ===========  ===========
 
-=======  ============================  ==============================================
-loop     cut at                        holds
-=======  ============================  ==============================================
-gate1    gate of ND1 on ``y1``         ``d1``, through the pull-down of M1's gate
-gate2    gate of ND2 on ``y2``         ``iin``, through the pull-down of M2's gate
-common   gates of P1, P2 on ``y3``     ``ib``, through the loop drains
-replica  gates of PR, PR4 on ``y4``    ``dr``
-output   gates of PO, POUT on ``y5``   ``sum``
-bias     drain of MB on ``vbp``        the bias current, from ``c`` into ``y3``
-=======  ============================  ==============================================
+======  ======================  ==================================
+device  least V_DS - V_DSsat    where
+======  ======================  ==================================
+M1      -0.025 V                sf, 85 C, iin = -3 ib
+M2      -0.034 V                sf, 85 C, iin = +3 ib
+M3      0.090 V                 sf, 85 C, iin = +3 ib
+M1C     -0.052 V                sf, 85 C, iin = -3 ib
+M2C     -0.062 V                sf, 85 C, iin = +3 ib
+P1      -0.035 V                fs, 85 C, iin = -3 ib
+P2      0.061 V                 fs, 85 C, iin = +3 ib
+PK1     0.025 V                 ss, 85 C, iin = +3 ib
+PK2     0.034 V                 ss, 85 C, iin = -3 ib
+PM3     0.078 V                 fs, 85 C, iin = -3 ib
+PR4     0.153 V                 fs, 85 C, iin = 0
+PO      0.124 V                 fs, 85 C, iin = +3 ib
+PU1     0.205 V                 fs, 85 C, iin = -3 ib
+PU2     0.131 V                 fs, 85 C, iin = +3 ib
+ND1     0.017 V                 sf, 85 C, iin = +3 ib
+ND2     0.013 V                 sf, 85 C, iin = -3 ib
+======  ======================  ==================================
 
-Every cut lies on a net that keeps its schematic name in the extracted netlist, so no
-loop of this cell has to be cut anywhere else. The diode-connected devices PB, PD4, PD5
-and NBN each close a loop of one node inside a mirror, and are not cut.
-
-The cell is unstable. In the run given under Results, five of the six loops have
-negative margins at every point and the sixth at one, and the output oscillates by
-14 uA to 48 uA peak to peak at every point.
+The gates stay between 0.098 V and 0.794 V, inside the reach of their drivers. The
+margins are short of the plan's 100 mV at several devices. M1, M2 and their copies
+leave saturation at sf, 85 C with the large current, where the knee of the 6-unit
+device lies above ``vd``, and P1 has no margin at fs, 85 C with 6.1 uA. The pull-downs
+ND1 and ND2 reach the lowest gates with 13 mV to 17 mV to spare.
 
 Benches
 -------
@@ -101,11 +146,7 @@ the seven corners, at -40 C, 27 C and 85 C and at 1.08 V, 1.2 V and 1.32 V. Each
 its operating point at ``iin = 0`` from the nodesets of ``benches/squarer_nodesets.spice``
 and reaches ``+3 ib`` and ``-3 ib`` from there in steps of ``ib / 2``, as a dc sweep. The
 cell has more than one dc state, so all three benches reach each input the same way.
-The nodesets put every named net near its level at tt, 27 C. From them the transfer
-bench of the run under Results reaches the intended state at 61 of the 63 points. At
-ss_rc_low, -40 C, 1.32 V it lands in another, where ``error_pct`` reads 98.3 %, as it
-does under hsa, and at ss, -40 C, 1.2 V an error of ngspice voids the run (Simulation
-settings).
+The nodesets put every named net near its level at tt, 27 C.
 
 Transfer
 ~~~~~~~~
@@ -197,8 +238,8 @@ Simulation settings
 
 Every run reads the kit's models in ngspice's spe compatibility mode. signoff sets the
 kit's hsa, and the configuration's ``init`` replaces it. The two modes were compared on
-the transfer decks of a sign-off run of 2026-12-24 on this machine, whose transfer
-figures equal those of the run given under Results, rerun by
+the transfer decks of the first design's sign-off run of 2026-12-24 on this machine,
+rerun by
 ``python3 studies/compatibility_mode.py '.*' --modes "hsa spe" -j 8``.
 
 * At 60 of the 63 points both modes reach the same dc state and agree within 0.002
@@ -219,92 +260,85 @@ not built, which aborts the loop-gain bench's ac runs, and under hsa at tt, 27 C
 with the earlier nodesets on eight nets, it reached another dc state (913 %), so the
 default solver stays. Every simulation sets gmin to 1e-15 S through ``[spice] options``.
 
-Limits of this design
----------------------
-
-The gate of the small loop device must fall below vss at sf and ff, 85 C, where
-nfet_03v3_nvt needs -0.02 V for 125 nA. At the same time the large device needs 1.01 V
-at ss, 85 C, so the span of the two gates cannot shrink to fit between 0 V and 1.08 V
-with this device and both sources on vss. Longer stacks raise the small gate and the
-large one together. The squarer error is therefore out of reach at sf, 85 C near
-``|iin| = 3 ib``.
-
-Three stack lengths were tried on the schematic in scratch runs that are not kept in
-the repository. The gate voltages are those that a single loop device of 4 fingers
-needs at 125 nA and 6.1 uA with its drain at 0.65 V, from DC sweeps of the device alone.
-The results are DC sweeps of the whole cell at seven points a side.
-
-=======  ====================  ====================  ==========================================
-stack    small gate, sf 85 C   large gate, ss 85 C   result
-=======  ====================  ====================  ==========================================
-14       -0.019 V              1.009 V               fails only at sf, 85 C, all 63 points run
-16       -0.008 V              1.101 V               -14.4 % at sf, 85 C, 1.2 V, the one point run
-20       +0.010 V              not swept             -23.5 % at ss, 27 C, 1.08 V and -53.8 % at
-                                                     ss, 85 C, 1.08 V, where the large gate runs
-                                                     out of supply
-=======  ====================  ====================  ==========================================
-
-The design keeps 14. The sign-off run of 2026-12-23, made in ngspice's all mode, measured
-it at 14.4 % at sf, 85 C on the extracted netlist and at 7.4 % or less at the other 60
-points. The run given under Results repeats the 14.4 %.
-
-The regulation loops are not compensated. An earlier study of compensation on the
-schematic, with loop gains broken at each sense gate and the step bench at tt, ss and
-ff, found the following. It is not part of this design, and its decks are not kept.
-
-* Miller capacitors from g1 to d1 and from g2 to iin, with nulling resistors, and a
-  series resistor and capacitor from y1 and y2 to vss, give loops gate1 and gate2 more
-  than 45 degrees at tt. Loops replica and output need about 0.5 pF and 1 pF.
-* Loop common keeps too little margin at iin = -3 ib. Its gain follows the
-  transconductance of P1 and P2, which changes about elevenfold over the input range,
-  and y3 has only the 60 nA of PL3 to slew it, so a large capacitor on y3 makes the
-  steps settle over tens of microseconds.
-* The capacitors needed come to about 6000 um^2 of MOS gate, several times the area of
-  the rest of the cell.
-
-Loop common therefore needs a gain that does not follow the input, for example a driver
-of P1 and P2 with its own bias, before the cell can be compensated at a reasonable area.
-
-Eleven devices, NA1 to NA5, ND1, ND2, NB4, NB5, NBN and NO, are nfet_01v8, which is not
-one of the specification's devices. The two-row layout covers 37,497 um^2, against the
-20,000 um^2 of the area row for the whole Gaussian cell. Both stand in
-``signoff/pending``.
-
 Results
 -------
 
-The figures of this section come from ``.ci/run`` on a clean clone with an empty HOME,
-held to two cores of this machine with taskset, on 2026-12-24, whose sign-off run
-measured the extracted netlist at all 63 points in spe mode. Its last line was SIGNOFF
-OPEN. Every row below is missed and stands in ``signoff/pending``.
+The figures of this section come from ``signoff run signoff/gauss.toml -j 24`` on
+2026-12-24 on this machine, eight cores, which measured the extracted netlist at all 63
+points in spe mode. Its last line was SIGNOFF OPEN. DRC, LVS and extraction pass.
+Every row below is missed and stands in ``signoff/pending``.
 
 ================  ==============  ==============================  ======================
 row               worst           where                           range over the points
 ================  ==============  ==============================  ======================
-squarer_error     98.3 %          ss_rc_low, -40 C, 1.32 V        1.6 % to 98.3 %
-squarer_settling  47,940 nA       ff_rc_high, -40 C, 1.32 V       14,488 nA to 47,940 nA
-squarer_levels    228.6 %         ff, -40 C, 1.32 V               71.7 % to 228.6 %
-squarer_swing     -122.3 %        ff_rc_high, 85 C, 1.2 V         -122.3 % to 35.2 %
-phase_margin      -511.0 deg      fs, 85 C, 1.32 V                -511.0 deg to -206.0 deg
-gain_margin       -149.4 dB       sf, 85 C, 1.32 V                -149.4 dB to -45.5 dB
+squarer_error     38.5 %          fs, 85 C, 1.08 V                5.0 % to 38.5 %
+squarer_settling  9,388 nA        ff_rc_high, -40 C, 1.32 V       2,961 nA to 9,388 nA
+squarer_levels    177.6 %         ff, -40 C, 1.2 V                41.7 % to 177.6 %
+squarer_swing     -48.7 %         ff, -40 C, 1.2 V                -48.7 % to 71.3 %
+phase_margin      -213.6 deg      ss, 85 C, 1.08 V                -213.6 deg to -87.5 deg
+gain_margin       -87.0 dB        ss_rc_low, 85 C, 1.08 V         -87.0 dB to -58.1 dB
 ================  ==============  ==============================  ======================
 
-The squarer error is 14.3 % to 14.4 % at sf, 85 C at the three supplies, and 98.3 % at
-ss_rc_low, -40 C, 1.32 V, where the operating point lies in another dc state (Benches).
-It meets the row at the other 58 points. The run at ss, -40 C, 1.2 V gave no value
-(Simulation settings).
+The squarer error meets its row at 17 points, all of them at 27 C or at -40 C with
+1.2 V or more, and is over 8 % at the other 46, where the margins of the table above run
+out. The loop-gain run at ss, -40 C, 1.2 V gave no value, since the kit's xhigh_po model
+raised a value out of range for ``^`` in the operating point.
 
-Loops gate1, gate2, common, replica and output have negative phase and gain margins at
-every point. Loop bias has its only negative margins at ff_rc_high, -40 C, 1.08 V
-(-16.9 degrees and -7.6 dB), at ``iin = -3 ib``, where its return ratio peaks at
-+13.7 dB near 1.45 MHz. The unity-gain frequency of loop common at ``iin = 0`` lies
-between 1.27 MHz and 1.77 MHz.
+The loops of the 62 runs that gave values:
 
-The sign-off part of that run took 36 min 35 s for the 13 rows and 14 min 42 s for the
-three faults, and the whole of ``.ci/run`` 51 min 42 s. signoff ran three jobs a core, so
-the run times summed from its folders and divided by three estimate the processor time:
-about 33 minutes for the 63 step runs, 34 for the 63 loop-gain runs and 5.5 for the 63
-transfer runs. Each fault reruns its row at all 63 points, so the step bench is paid
-twice. The oscillating output keeps every transient step short and makes the loop-gain
-bench sweep its resonances finer, which is most of that time.
+=======  ==============================  ==============================
+loop     phase margin                    gain margin
+=======  ==============================  ==============================
+gate1    22.4 deg to 72.2 deg            -87.0 dB to -58.1 dB
+gate2    -110.9 deg to 77.3 deg          -87.0 dB to -50.6 dB
+common   -121.2 deg to -79.5 deg         -21.5 dB to -8.1 dB
+output   -213.6 deg to 110.4 deg         -81.0 dB to 29.1 dB
+=======  ==============================  ==============================
+
+The return ratios of gate1 and gate2 are negative at dc at most points with the other
+loops closed, which the bench reads as a gain margin at 1 Hz. The common loop crosses
+unity between 543 kHz and 832 kHz at ``iin = 0``, about where the gate loops cross, so
+it has no margin. The cell oscillates by 3.0 uA to 9.4 uA peak to peak, against 14 uA
+to 48 uA in the first design.
+
+Attempts
+--------
+
+The redesign was worked on the schematic in scratch runs made on 2026-12-24 with
+scripts that are not kept in the repository. Each line gives the change and what it
+gave at tt, 27 C, 1.2 V unless it says otherwise.
+
+1. Drivers as pairs referenced to ``vd`` and the input straight on M2's drain. The
+   transfer read 6.4 %, but the 1 pF of the input then loads the drain that gate2
+   holds, so this was left.
+2. The cascodes PK1 and PK2 with P1 and P2 of 0.5 um length. The error odd in the
+   input reached -16 % at ``-3 ib``, since the two drains differ by the cascodes'
+   V_SG and short devices copy poorly. At 2 um the transfer read 2.2 %, and 29 of the
+   63 points missed 8 %, mostly at 1.08 V.
+3. Every driver referenced to ``d3`` instead of ``vd``. This removed the drivers'
+   offsets from the residual but made a path from ``d3`` through the gates back to M3
+   of positive sign, and the dc sweeps fell into other states.
+4. The common pair degenerated by 570 kohm resistors to slow the common loop. Its
+   phase margin rose to 20 deg at ``iin = 0``, and the transfer sweep fell into another
+   state at every point.
+5. The design signed off here, with PS3 balancing the common pair and 3 pF on ``d3``.
+   On the schematic at tt its transfer read 6.1 %, the gate loops kept 56 deg to
+   108 deg, and the common loop still crossed unity near 1 MHz with no margin.
+
+The common loop is the one that keeps the cell unstable. Its gain from ``d3`` runs
+through the pair's transconductance, the sixteenfold mirror and the gate loops, and
+slowing it to a fifth of the gate loops needs about 15 pF on ``d3`` with this pair.
+A pair with less transconductance for the same current, or a common loop that acts on
+a current with its own bias, is the next step.
+
+First design
+------------
+
+The first design kept its sources on vss, held every loop, copy and replica drain at
+the V_GS of an nfet_01v8 sense device, and had six regulation loops without
+compensation. Its sign-off run of 2026-12-24 measured a squarer error of 14.4 % at sf,
+85 C and met the row at 58 of 63 points, oscillated by 14 uA to 48 uA peak to peak at
+every point, and read -511.0 deg and -149.4 dB at worst. Eleven of its devices were
+nfet_01v8, which is not one of the specification's devices, and its layout covered
+37,497 um^2.
 

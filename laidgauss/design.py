@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,15 +12,19 @@ class DesignError(Exception):
 
 KITS = {"sky130A"}
 
-# model ranges of the kit's devices, in um
+# the specification's devices and the passives, with their ranges in um; pfet_01v8_lvt starts at the
+# specification's 0.35 um, not at the model's 0.15 um
+# the mim capacitor's model has no bins, so its range is the kit's device generator's (magic/sky130A.tcl)
 KINDS = {
     "nfet_03v3_nvt": {"polarity": "n", "l": (0.5, 0.9), "w": (0.42, 100.0), "model": "sky130_fd_pr__nfet_03v3_nvt"},
-    "nfet_01v8": {"polarity": "n", "l": (0.15, 100.0), "w": (0.42, 100.0), "model": "sky130_fd_pr__nfet_01v8"},
     "nfet_01v8_lvt": {"polarity": "n", "l": (0.15, 100.0), "w": (0.42, 100.0), "model": "sky130_fd_pr__nfet_01v8_lvt"},
-    "pfet_01v8": {"polarity": "p", "l": (0.15, 100.0), "w": (0.42, 100.0), "model": "sky130_fd_pr__pfet_01v8"},
     "pfet_01v8_lvt": {"polarity": "p", "l": (0.35, 100.0), "w": (0.42, 100.0), "model": "sky130_fd_pr__pfet_01v8_lvt"},
     "res_xhigh_po_0p35": {"polarity": "r", "l": (0.5, 1000.0), "w": (0.35, 0.35), "model": "sky130_fd_pr__res_xhigh_po_0p35"},
+    "cap_mim_m3_1": {"polarity": "c", "l": (2.0, 30.0), "w": (2.0, 30.0), "model": "sky130_fd_pr__cap_mim_m3_1"},
 }
+
+MOS_KINDS = [kind for kind, entry in KINDS.items() if entry["polarity"] in "np"]
+
 
 
 @dataclass
@@ -101,8 +106,13 @@ def parse(text, path=None):
         if unknown:
             raise DesignError(f"{here}: unknown keys {sorted(unknown)}")
         kind = entry.get("kind")
+        if isinstance(kind, str) and kind not in KINDS and re.match(r"[np]fet_", kind):
+            raise DesignError(f"{here}: {kind} is not one of the specification's transistors, which are "
+                              f"{', '.join(MOS_KINDS)}")
         if kind not in KINDS:
             raise DesignError(f"{here}: kind {kind!r} is none of {sorted(KINDS)}")
+        if KINDS[kind]["polarity"] == "c" and "series" in entry:
+            raise DesignError(f"{here}: a capacitor takes no series; fingers gives its units in parallel")
         device = Device(name, kind, _number(entry, "w", here), _number(entry, "l", here),
                         _number(entry, "fingers", here, True) if "fingers" in entry else 1,
                         _number(entry, "series", here, True) if "series" in entry else 1)
@@ -110,7 +120,8 @@ def parse(text, path=None):
             low, high = KINDS[kind][key]
             value = getattr(device, key)
             if not low - 1e-9 <= value <= high + 1e-9:
-                raise DesignError(f"{here}: {key} = {value} um is outside the model's range {low} to {high} um")
+                source = "the specification's" if (kind, key) == ("pfet_01v8_lvt", "l") else "the model's"
+                raise DesignError(f"{here}: {key} = {value} um is outside {source} range {low} to {high} um")
             if abs(value * 200 - round(value * 200)) > 1e-6:
                 raise DesignError(f"{here}: {key} = {value} um is off the 5 nm grid")
         devices[name] = device

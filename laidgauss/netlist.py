@@ -61,6 +61,12 @@ class Renderer:
                 lines.append(f"X{name}_{finger}_{k} {nodes[k]} {nodes[k + 1]} {b} {device.model} l={_size(device.l)}")
         return "\n".join(lines)
 
+    # c0 is the top plate, capm under met4, and c1 the met3 bottom plate, in the order that Magic extracts
+    def cap(self, name, c0, c1):
+        device = self._device(name, "c")
+        return "\n".join(f"X{name}_{finger}_0 {c0} {c1} {device.model} w={_size(device.w)} l={_size(device.l)}"
+                         for finger in range(device.fingers))
+
 
 def render(design, template):
     template = Path(template)
@@ -71,7 +77,8 @@ def render(design, template):
     renderer = Renderer(design)
     try:
         text = environment.from_string(template.read_text()).render(
-            cell=design.name, ports=" ".join(design.ports), mos=renderer.mos, res=renderer.res)
+            cell=design.name, ports=" ".join(design.ports), mos=renderer.mos, res=renderer.res,
+            cap=renderer.cap)
     except jinja2.TemplateError as error:
         raise DesignError(f"{template}: {error}") from None
     unused = sorted(set(design.devices) - set(renderer.used))
@@ -147,6 +154,8 @@ def terminals(design, cell):
         first, last = parts[(0, 0)], parts[(0, device.series - 1)]
         if device.polarity == "r":
             nets = {"r0": first.nets[0], "r1": last.nets[1], "b": first.nets[2]}
+        elif device.polarity == "c":
+            nets = {"c0": first.nets[0], "c1": first.nets[1]}
         else:
             nets = {"d": last.nets[0], "g": first.nets[1], "s": first.nets[2], "b": first.nets[3]}
         result[name] = Terminals(device, nets)

@@ -1,63 +1,69 @@
 * two-quadrant current squarer, isq = iin^2/(8 ib) sourced
 .subckt {{ cell }} {{ ports }}
 
-* translinear loop
-{{ mos("M1", d="d1", g="g1", s="vss", b="vss") }}
-{{ mos("M2", d="iin", g="g2", s="vss", b="vss") }}
-{{ mos("M3", d="ib", g="c", s="vss", b="vss") }}
-
-* level-shift pair
+* translinear loop on the raised source vs
+{{ mos("M1", d="d1", g="g1", s="vs", b="vss") }}
+{{ mos("M2", d="d2", g="g2", s="vs", b="vss") }}
+{{ mos("M3", d="d3", g="c", s="vs", b="vss") }}
 {{ res("RA", r0="g1", r1="c", b="vss") }}
 {{ res("RB", r0="c", r1="g2", b="vss") }}
+{{ res("RS", r0="vs", r1="vss", b="vss") }}
 
-* loop drains
-{{ mos("P1", d="d1", g="y3", s="vdd", b="vdd") }}
+* copies at half scale
+{{ mos("M1C", d="sum", g="g1", s="vs", b="vss") }}
+{{ mos("M2C", d="sum", g="g2", s="vs", b="vss") }}
+
+* loop drains, the input on the source of its cascode
+{{ mos("P1", d="x1", g="y3", s="vdd", b="vdd") }}
 {{ mos("P2", d="iin", g="y3", s="vdd", b="vdd") }}
+{{ mos("PD3", d="y3", g="y3", s="vdd", b="vdd") }}
+{{ mos("PK1", d="d1", g="vk", s="x1", b="vdd") }}
+{{ mos("PK2", d="d2", g="vk", s="iin", b="vdd") }}
 
-* gate drive of M1
-{{ mos("NA1", d="y1", g="d1", s="vss", b="vss") }}
-{{ mos("PL1", d="y1", g="vbp", s="vdd", b="vdd") }}
-{{ mos("PS1", d="g1", g="vbp", s="vdd", b="vdd") }}
-{{ mos("ND1", d="g1", g="y1", s="vss", b="vss") }}
+* bias from ib
+{{ mos("NB", d="ib", g="ib", s="vss", b="vss") }}
+{{ mos("NBP", d="vbp", g="ib", s="vss", b="vss") }}
+{{ mos("PB", d="vbp", g="vbp", s="vdd", b="vdd") }}
+{{ mos("PM3", d="d3", g="vbp", s="vdd", b="vdd") }}
+{{ mos("PR4", d="sum", g="vbp", s="vdd", b="vdd") }}
+{{ mos("NO", d="sum", g="ib", s="vss", b="vss") }}
 
-* gate drive of M2
-{{ mos("NA2", d="y2", g="iin", s="vss", b="vss") }}
-{{ mos("PL2", d="y2", g="vbp", s="vdd", b="vdd") }}
-{{ mos("PS2", d="g2", g="vbp", s="vdd", b="vdd") }}
-{{ mos("ND2", d="g2", g="y2", s="vss", b="vss") }}
+* drain reference vd and cascode bias vk
+{{ mos("PVX", d="vx", g="vbp", s="vdd", b="vdd") }}
+{{ res("RX", r0="vx", r1="vd", b="vss") }}
+{{ res("RV", r0="vd", r1="vn", b="vss") }}
+{{ mos("NVD", d="vn", g="vn", s="vs", b="vss") }}
+{{ mos("PKR", d="vk", g="vk", s="vx", b="vdd") }}
+{{ mos("NKS", d="vk", g="ib", s="vss", b="vss") }}
 
-* reference current loop
-{{ mos("NA3", d="y3", g="ib", s="vss", b="vss") }}
-{{ mos("PL3", d="y3", g="vbp", s="vdd", b="vdd") }}
+{% for tag, sensed, out in [("1", "d1", "g1"), ("2", "d2", "g2"), ("5", "sum", "y5")] %}
+* drive {{ out }} from {{ sensed }}
+{{ mos("NP" ~ tag ~ "A", d="a" ~ tag, g=sensed, s="t" ~ tag, b="vss") }}
+{{ mos("NP" ~ tag ~ "B", d="b" ~ tag, g="vd", s="t" ~ tag, b="vss") }}
+{{ mos("NT" ~ tag, d="t" ~ tag, g="ib", s="vss", b="vss") }}
+{{ mos("PA" ~ tag, d="a" ~ tag, g="a" ~ tag, s="vdd", b="vdd") }}
+{{ mos("PB" ~ tag, d="b" ~ tag, g="b" ~ tag, s="vdd", b="vdd") }}
+{{ mos("PU" ~ tag, d=out, g="a" ~ tag, s="vdd", b="vdd") }}
+{{ mos("ND" ~ tag, d=out, g="ib", s="vss", b="vss") }}
 
-* output copies
-{{ mos("M1C", d="sum", g="g1", s="vss", b="vss") }}
-{{ mos("M2C", d="sum", g="g2", s="vss", b="vss") }}
+{% endfor %}
+* gate compensation, miller with nulling resistor
+{{ cap("CC1", c0="z1", c1="g1") }}
+{{ res("RZ1", r0="z1", r1="d1", b="vss") }}
+{{ cap("CC2", c0="z2", c1="g2") }}
+{{ res("RZ2", r0="z2", r1="d2", b="vss") }}
 
-* replica at iin = 0
-{{ mos("M1R", d="dr", g="c", s="vss", b="vss") }}
-{{ mos("M2R", d="dr", g="c", s="vss", b="vss") }}
-{{ mos("PR", d="dr", g="y4", s="vdd", b="vdd") }}
-{{ mos("PR4", d="sum", g="y4", s="vdd", b="vdd") }}
-{{ mos("NA4", d="z4", g="dr", s="vss", b="vss") }}
-{{ mos("PD4", d="z4", g="z4", s="vdd", b="vdd") }}
-{{ mos("PM4", d="y4", g="z4", s="vdd", b="vdd") }}
-{{ mos("NB4", d="y4", g="vbn", s="vss", b="vss") }}
+* common loop, a pair into the mirror of P1 and P2
+{{ mos("NP3A", d="y3", g="d3", s="t3", b="vss") }}
+{{ mos("NP3B", d="b3", g="vd", s="t3", b="vss") }}
+{{ mos("NT3", d="t3", g="ib", s="vss", b="vss") }}
+{{ mos("PB3", d="b3", g="b3", s="vdd", b="vdd") }}
+{{ mos("PS3", d="y3", g="vbp", s="vdd", b="vdd") }}
+{{ cap("CD3", c0="d3", c1="vss") }}
 
-* output mirror
+* output
 {{ mos("PO", d="sum", g="y5", s="vdd", b="vdd") }}
 {{ mos("POUT", d="isq", g="y5", s="vdd", b="vdd") }}
-{{ mos("NA5", d="z5", g="sum", s="vss", b="vss") }}
-{{ mos("PD5", d="z5", g="z5", s="vdd", b="vdd") }}
-{{ mos("PM5", d="y5", g="z5", s="vdd", b="vdd") }}
-{{ mos("NB5", d="y5", g="vbn", s="vss", b="vss") }}
-
-* deliberate positive residual
-{{ mos("NO", d="sum", g="vbn", s="vss", b="vss") }}
-
-* bias
-{{ mos("MB", d="vbp", g="c", s="vss", b="vss") }}
-{{ mos("PB", d="vbp", g="vbp", s="vdd", b="vdd") }}
-{{ mos("PBN", d="vbn", g="vbp", s="vdd", b="vdd") }}
-{{ mos("NBN", d="vbn", g="vbn", s="vss", b="vss") }}
+{{ cap("CC5", c0="z5", c1="y5") }}
+{{ res("RZ5", r0="z5", r1="sum", b="vss") }}
 .ends

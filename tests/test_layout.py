@@ -132,3 +132,94 @@ def test_nmos_body_must_be_the_ground():
     design.layout = dict(design.layout, ground="gnd")
     with pytest.raises(design_file.DesignError, match="an nmos body must be gnd"):
         layout.draw(design, subcircuit)
+
+
+@pytest.fixture(scope="module")
+def caps():
+    design, subcircuit = _case("caps")
+    library = layout.draw(design, subcircuit)
+    layout.check(library, design)
+    return design, library
+
+
+def _merged(cell, layer):
+    return gdstk.boolean(_on(cell, layer), [], "or")
+
+
+def _middle(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+def _holding(polygons, point):
+    found = [polygon for polygon in polygons if polygon.contain(point)]
+    assert len(found) == 1, point
+    return found[0]
+
+
+def test_caps_draw_a_capm_of_each_unit_beside_the_devices_of_its_row(caps):
+    _, library = caps
+    top = _cell(library, "caps")
+    rows = {reference.cell.name: reference.bounding_box() for reference in top.references}
+    devices_end = max(box[1][0] for box in rows.values())
+    units = sorted(_on(top, rules.CAPM), key=lambda polygon: polygon.bounding_box()[0][1])
+    assert len(units) == 3
+    for polygon, (row, w, l) in zip(units, [("caps_mn", 4, 5), ("caps_mn", 4, 5), ("caps_mp", 6, 4)]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        assert (round(x1 - x0, 3), round(y1 - y0, 3)) == (w, l)
+        (rx0, ry0), (rx1, ry1) = rows[row]
+        assert devices_end < x0 and y0 < ry1 and ry0 < y1
+        for box in rows.values():
+            assert x0 > box[1][0] or x1 < box[0][0] or y0 > box[1][1] or y1 < box[0][1]
+
+
+def test_each_plate_lands_on_its_track_by_via3(caps):
+    _, library = caps
+    top = _cell(library, "caps")
+    capms = sorted(_on(top, rules.CAPM), key=lambda polygon: _middle(polygon)[::-1])
+    metal3, metal4 = _merged(top, rules.MET3), _merged(top, rules.MET4)
+    cuts = [_middle(polygon) for polygon in _on(top, rules.VIA3)]
+    outside = [cut for cut in cuts if not any(capm.contain(cut) for capm in capms)]
+    plates = [_holding(metal3, _middle(capm)) for capm in capms]
+
+    def track(cut):
+        found = _holding(metal3, cut)
+        assert found not in plates
+        return round(_middle(found)[1], 3)
+
+    ends = []
+    for capm, bottom_plate in zip(capms, plates):
+        top_plate = _holding(metal4, _middle(capm))
+        assert any(capm.contain(cut) for cut in cuts if top_plate.contain(cut))
+        landing = [cut for cut in outside if top_plate.contain(cut)]
+        tab = [cut for cut in outside if bottom_plate.contain(cut)]
+        assert len(landing) == 1 and len(tab) == 1
+        strap = _holding(metal4, tab[0])
+        far = [cut for cut in outside if strap.contain(cut) and cut != tab[0]]
+        assert len(far) == 1
+        ends.append((track(landing[0]), track(far[0])))
+    cg_0, cg_1, cc = ends
+    vss = next(label.origin[1] for label in top.labels if label.text == "vss")
+    assert cg_0 == cg_1
+    assert cg_0[1] == pytest.approx(vss)
+    assert cc[1] == cg_0[0]
+    assert cc[0] not in cg_0
+
+
+@pytest.mark.parametrize("caps, says", [
+    ([["cg"]], "caps leave out cc"),
+    ([["cg", "cc"], ["cc"]], "caps draw cc more than once"),
+    ([["cg"], ["mp", "cc"]], "caps name mp, which are not capacitors"),
+])
+def test_caps_must_name_every_capacitor_once(caps, says):
+    design, subcircuit = _case("caps")
+    design.layout = dict(design.layout, caps=caps)
+    with pytest.raises(design_file.DesignError, match=f"caps: \\[layout\\] {says}"):
+        layout.draw(design, subcircuit)
+
+
+def test_rows_refuse_a_capacitor():
+    design, subcircuit = _case("caps")
+    design.layout = dict(design.layout, rows=[["mn", "cg"], ["mp"]])
+    with pytest.raises(design_file.DesignError, match="rows place the capacitors cg, which \\[layout\\] caps draws"):
+        layout.draw(design, subcircuit)

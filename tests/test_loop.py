@@ -9,7 +9,8 @@ import jinja2
 import numpy as np
 import pytest
 
-from laidgauss import loop
+from laidgauss import design as design_file
+from laidgauss import loop, netlist
 from stand_ins import NETS, limit
 
 ROOT = Path(__file__).parent.parent
@@ -250,9 +251,14 @@ def test_loop_table_must_exist(tmp_path):
         loop.read_loops(tmp_path / "none.toml")
 
 
-def test_squarer_loop_table_reads():
-    names = [entry.name for entry in loop.read_loops(ROOT / "benches" / "loop.toml")]
-    assert len(names) == len(set(names)) >= 6
+def test_squarer_loop_table_cuts_the_squarer():
+    loops = loop.read_loops(ROOT / "benches" / "loop.toml")
+    design = design_file.load(ROOT / "design" / "squarer.toml")
+    text = netlist.render(design, ROOT / "templates" / "squarer.spice.j2")
+    cut = loop.cut(text, "squarer", loops)
+    assert [entry.name for entry in loops] == ["gate1", "gate2", "common", "output"]
+    for entry in loops:
+        assert f"Vloop_{entry.name} {entry.net} loop_{entry.name}" in cut
 
 
 # the bench on stand-ins

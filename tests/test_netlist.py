@@ -37,7 +37,8 @@ def test_series_chain_joins_drain_and_source():
     design = design_file.load(ROOT / "design" / "squarer.toml")
     cell = netlist.parse(netlist.render(design, ROOT / "templates" / "squarer.spice.j2"))["squarer"]
     ends = netlist.terminals(design, cell)
-    assert ends["M2"].nets == {"d": "iin", "g": "g2", "s": "vss", "b": "vss"}
+    assert ends["M2"].nets == {"d": "d2", "g": "g2", "s": "vs", "b": "vss"}
+    assert ends["PK2"].nets == {"d": "d2", "g": "vk", "s": "iin", "b": "vdd"}
     assert ends["RA"].nets == {"r0": "g1", "r1": "c", "b": "vss"}
 
 
@@ -60,7 +61,10 @@ def test_no_multiplier_and_no_ideal_element():
     ('[devices.M1]\nkind = "nfet_03v3_nvt"\nw = 0.42\nl = 0.9\n', '[devices.M1]\nkind = "nfet_03v3_nvt"\nw = 0.42\nl = 0.95\n', "outside the model's range"),
     ('[devices.M1]\nkind = "nfet_03v3_nvt"\nw = 0.42\nl = 0.9\nfingers = 4\n', '[devices.M1]\nkind = "nfet_03v3_nvt"\nw = 0.42\nl = 0.9\nfingers = 2.5\n', "whole number"),
     ('[devices.M1]\nkind = "nfet_03v3_nvt"\nw = 0.42\nl = 0.9\nfingers = 4\n', '[devices.M1]\nkind = "nfet_03v3_nvt"\nw = 0.42\nl = 0.9\nfingers = -4\n', "must be positive"),
-    ('[devices.M1]\nkind = "nfet_03v3_nvt"\n', '[devices.M1]\nkind = "nfet_unknown"\n', "is none of"),
+    ('[devices.M1]\nkind = "nfet_03v3_nvt"\n', '[devices.M1]\nkind = "nfet_unknown"\n', "not one of the specification's transistors"),
+    ('[devices.M1]\nkind = "nfet_03v3_nvt"\n', '[devices.M1]\nkind = "nokit_device"\n', "is none of"),
+    ('[devices.M1]\nkind = "nfet_03v3_nvt"\n', '[devices.M1]\nkind = "nfet_01v8"\n', "nfet_01v8 is not one of the specification's transistors"),
+    ('[devices.PK1]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.5\n', '[devices.PK1]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.34\n', "l = 0.34 um is outside the specification's range 0.35"),
     ('[devices.M1]\n', '[devices.M1\n', "not readable TOML"),
 ])
 def test_missing_or_garbled_size_fails(old, new, says):
@@ -82,7 +86,7 @@ def test_device_left_out_of_design_fails():
 def test_device_left_out_of_template_fails(tmp_path):
     template = tmp_path / "squarer.spice.j2"
     template.write_text((ROOT / "templates" / "squarer.spice.j2").read_text().replace(
-        '{{ mos("NO", d="sum", g="vbn", s="vss", b="vss") }}', ""))
+        '{{ mos("NO", d="sum", g="ib", s="vss", b="vss") }}', ""))
     design = design_file.load(ROOT / "design" / "squarer.toml")
     with pytest.raises(design_file.DesignError, match="does not draw the design's devices NO"):
         netlist.render(design, template)
@@ -119,3 +123,52 @@ def test_netlist_parser_refuses_garbled_lines():
         netlist.parse(".subckt a x y\nR1 x y 10\n.ends\n")
     with pytest.raises(design_file.DesignError, match="is not closed"):
         netlist.parse(".subckt a x y\nX1 x y sky130_fd_pr__res_xhigh_po_0p35 l=2\n")
+
+
+def _caps_case():
+    design = design_file.load(CASES / "caps" / "caps.toml")
+    return design, netlist.parse(netlist.render(design, CASES / "caps" / "caps.spice.j2"))["caps"]
+
+
+def test_capacitor_renders_one_instance_per_unit():
+    design, cell = _caps_case()
+    units = {instance.name: instance for instance in cell.instances if "cap_mim" in instance.model}
+    assert sorted(units) == ["Xcc_0_0", "Xcg_0_0", "Xcg_1_0"]
+    for name, instance in units.items():
+        device = design.devices[re.match(r"X(.+)_\d+_\d+$", name)[1]]
+        assert instance.model == "sky130_fd_pr__cap_mim_m3_1"
+        assert instance.params == {"w": f"{device.w:g}", "l": f"{device.l:g}"}
+    assert units["Xcg_1_0"].nets == ["n2", "vss"]
+    ends = netlist.terminals(design, cell)
+    assert ends["cc"].nets == {"c0": "n1", "c1": "n2"}
+
+
+def test_series_on_a_capacitor_is_refused():
+    text = (CASES / "caps" / "caps.toml").read_text()
+    old = '[devices.cc]\nkind = "cap_mim_m3_1"\n'
+    assert old in text
+    with pytest.raises(design_file.DesignError, match="device cc: a capacitor takes no series"):
+        design_file.parse(text.replace(old, old + "series = 2\n"))
+
+
+def test_capacitor_outside_the_generator_range_is_refused():
+    text = (CASES / "caps" / "caps.toml").read_text()
+    old = '[devices.cc]\nkind = "cap_mim_m3_1"\nw = 6.0\n'
+    assert old in text
+    with pytest.raises(design_file.DesignError, match="device cc: w = 40.0 um is outside .* 2.0 to 30.0 um"):
+        design_file.parse(text.replace(old, '[devices.cc]\nkind = "cap_mim_m3_1"\nw = 40.0\n'))
+
+
+def test_shortest_pfet_of_the_specification_is_accepted():
+    text = _squarer_text()
+    old = '[devices.PK1]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.5\n'
+    assert old in text
+    design = design_file.parse(text.replace(old, '[devices.PK1]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.35\n', 1))
+    assert design.devices["PK1"].l == 0.35
+
+
+def test_every_transistor_of_the_design_is_a_specification_device():
+    design = design_file.load(ROOT / "design" / "squarer.toml")
+    kinds = {device.kind for device in design.devices.values() if device.polarity in "np"}
+    assert kinds <= {"nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"}
+    assert all(device.l >= 0.35 for device in design.devices.values() if device.kind == "pfet_01v8_lvt")

@@ -5,10 +5,10 @@ import gdstk
 
 from .. import netlist
 from ..design import DesignError
-from . import mos, resistor, ring, rules
+from . import capacitor, mos, resistor, ring, rules
 from .shapes import Shapes, via1, via2
 
-LAYOUT_KEYS = {"rows", "ground", "spacing"}
+LAYOUT_KEYS = {"rows", "caps", "ground", "spacing"}
 STUB_TRIES = 2000
 
 
@@ -32,6 +32,7 @@ def cell_name(design, device):
 def draw(design, subcircuit):
     terminals = netlist.terminals(design, subcircuit)
     rows = _rows(design)
+    caps = _caps(design, rows)
     ground = design.layout.get("ground", "vss")
     if not isinstance(ground, str):
         raise DesignError(f"{design.name}: [layout] ground must be a net name")
@@ -58,22 +59,27 @@ def draw(design, subcircuit):
             placed_row.append(Placed(block, x, 0, index == 1, stubs))
             cursor = x + box[2] + spacing
         placed_rows.append(placed_row)
+    units = _units(design, terminals, caps, placed_rows, spacing)
 
-    # row 0 on the bottom ring, the channel, row 1 under the top ring
+    # row 0 on the bottom ring, the channel, row 1 under the top ring, each row deep enough for its capacitors
     for placed in placed_rows[0]:
         placed.y = rules.TAP_WIDTH + spacing - placed.block.box[1]
-    nets = _nets(design, subcircuit.ports, placed_rows, ground)
-    channel = max(placed.y + placed.block.box[3] for placed in placed_rows[0]) + spacing
+    nets = _nets(design, subcircuit.ports, placed_rows, units, ground)
+    channel = max(max(placed.y + placed.block.box[3] for placed in placed_rows[0]) + spacing,
+                  rules.TAP_WIDTH + _depth(units[0]))
     half = rules.TRACK_WIDTH // 2
     tracks = {net: channel + half + index * rules.TRACK_PITCH for index, net in enumerate(nets)}
     top_edge = channel + len(nets) * rules.TRACK_PITCH - rules.RULES["met3.2"]
+    sides = [capacitor.Side(channel, 1), capacitor.Side(top_edge, -1)]
     if len(placed_rows) > 1:
-        height = max(placed.block.box[3] - placed.block.box[1] for placed in placed_rows[1])
+        height = max(max(placed.block.box[3] - placed.block.box[1] for placed in placed_rows[1]),
+                     _depth(units[1]) - 2 * spacing)
         top_edge += spacing + height
         for placed in placed_rows[1]:
             placed.y = top_edge + placed.block.box[1]
     placed_all = [placed for row in placed_rows for placed in row]
-    right = max(placed.x + placed.block.box[2] for placed in placed_all) + spacing + rules.TAP_WIDTH
+    right = max([placed.x + placed.block.box[2] for placed in placed_all]
+                + [unit.right + capacitor.PLATE for row in units for unit in row]) + spacing + rules.TAP_WIDTH
     top = top_edge + spacing + rules.TAP_WIDTH
 
     shapes = Shapes()
@@ -83,6 +89,7 @@ def draw(design, subcircuit):
     reach = {net: [] for net in nets}
     via1_end = rules.RULES["via.1a"] // 2 + rules.RULES["met2.5"]
     via2_end = rules.RULES["via2.1a"] // 2 + rules.RULES["via2.4a"]
+    via2_track = rules.RULES["via2.1a"] // 2 + rules.RULES["met3.4"]
     stub_half = rules.STUB_WIDTH // 2
     for placed in placed_all:
         for pin, spot in placed.stubs:
@@ -94,7 +101,20 @@ def draw(design, subcircuit):
                 shapes.add(rules.MET2, spot - stub_half, track - via2_end, spot + stub_half, strap + via1_end)
             else:
                 shapes.add(rules.MET2, spot - stub_half, strap - via1_end, spot + stub_half, track + via2_end)
-            reach[pin.net].append(spot)
+            reach[pin.net].append((spot - via2_track, spot + via2_track))
+
+    # capacitors over the rows, their straps clear of each other in the channel
+    strapped = []
+    via3_track = rules.RULES["via3.1"] // 2 + rules.RULES["via3.5"]
+    for side, row in zip(sides, units):
+        for unit in row:
+            straps = capacitor.allocate(unit, side, tracks, strapped)
+            if straps is None:
+                raise DesignError(f"{design.name}: no room for the straps of {unit.name}, unit {unit.finger}")
+            strapped += straps
+            capacitor.draw(shapes, unit, side, tracks)
+            for net, x in ((unit.nets["c0"], unit.top_strap), (unit.nets["c1"], unit.bottom_strap)):
+                reach[net].append((x - via3_track, x + via3_track))
 
     # the ground track lands on both sides of the ring
     for spot in (rules.TAP_WIDTH // 2, right - rules.TAP_WIDTH // 2):
@@ -102,14 +122,13 @@ def draw(design, subcircuit):
         via1(shapes, spot, track)
         via2(shapes, spot, track)
         shapes.add(rules.MET2, spot - stub_half, track - via2_end, spot + stub_half, track + via2_end)
-        reach[ground].append(spot)
+        reach[ground].append((spot - via2_track, spot + via2_track))
 
     # tracks and port labels
     library = gdstk.Library(design.name, unit=1e-6, precision=1e-9)
     top_cell = gdstk.Cell(design.name)
-    end = rules.RULES["via2.1a"] // 2 + rules.RULES["met3.4"]
     for net in nets:
-        x0, x1 = min(reach[net]) - end, max(reach[net]) + end
+        x0, x1 = min(low for low, _ in reach[net]), max(high for _, high in reach[net])
         if x1 - x0 < rules.TRACK_MINIMUM:
             x1 = x0 + rules.TRACK_MINIMUM
         track = tracks[net]
@@ -146,10 +165,56 @@ def _rows(design):
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise DesignError(f"{design.name}: [layout] rows place {', '.join(twice)} more than once")
-    missing = [name for name in design.devices if name not in names]
+    capacitors = sorted(name for name in names if design.devices[name].polarity == "c")
+    if capacitors:
+        raise DesignError(f"{design.name}: [layout] rows place the capacitors {', '.join(capacitors)}, "
+                          f"which [layout] caps draws over the rows")
+    missing = [name for name, device in design.devices.items() if device.polarity != "c" and name not in names]
     if missing:
         raise DesignError(f"{design.name}: [layout] rows leave out {', '.join(missing)}")
     return rows
+
+
+def _caps(design, rows):
+    caps = design.layout.get("caps", [[]])
+    if (not isinstance(caps, list) or not 1 <= len(caps) <= 2
+            or not all(isinstance(row, list) and all(isinstance(name, str) for name in row) for row in caps)):
+        raise DesignError(f"{design.name}: [layout] caps must be one or two lists of capacitor names, row 0 first")
+    if len(caps) > len(rows):
+        raise DesignError(f"{design.name}: [layout] caps has a list for row 1, but rows has only row 0")
+    names = [name for row in caps for name in row]
+    wrong = sorted({name for name in names if name not in design.devices or design.devices[name].polarity != "c"})
+    if wrong:
+        raise DesignError(f"{design.name}: [layout] caps name {', '.join(wrong)}, "
+                          f"which are not capacitors of the design")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise DesignError(f"{design.name}: [layout] caps draw {', '.join(twice)} more than once")
+    missing = [name for name, device in design.devices.items() if device.polarity == "c" and name not in names]
+    if missing:
+        raise DesignError(f"{design.name}: [layout] caps leave out {', '.join(missing)}")
+    return caps + [[] for _ in range(len(rows) - len(caps))]
+
+
+def _units(design, terminals, caps, placed_rows, spacing):
+    """The capacitors' units of each row, left to right in a bay beside both rows."""
+    # capm may not straddle diffusion, poly, li, met1 or a well (capm.10), which neither sign-off deck checks,
+    # so the units sit beside the devices rather than over them
+    start = max(placed.x + placed.block.box[2] for row in placed_rows for placed in row) + spacing
+    units = []
+    for names in caps:
+        cursor, row = start, []
+        for name in names:
+            terminal = terminals[name]
+            for finger in range(terminal.device.fingers):
+                row.append(capacitor.Unit(name, finger, terminal.device, terminal.nets, cursor + capacitor.PLATE))
+                cursor += capacitor.footprint(terminal.device) + rules.CAP_SPACING
+        units.append(row)
+    return units
+
+
+def _depth(units):
+    return max((capacitor.depth(unit.device) for unit in units), default=0)
 
 
 def _spacing(design):
@@ -185,8 +250,9 @@ def _allocate(block, x, taken):
     return stubs
 
 
-def _nets(design, ports, placed_rows, ground):
+def _nets(design, ports, placed_rows, units, ground):
     found = {ground} | {pin.net for row in placed_rows for placed in row for pin in placed.block.pins}
+    found |= {net for row in units for unit in row for net in unit.nets.values()}
     missing = [port for port in ports if port not in found]
     if missing:
         raise DesignError(f"{design.name}: ports {', '.join(missing)} reach no device")

@@ -24,6 +24,9 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
 MET3_PIN = (70, 16)
+VIA3 = (70, 44)
+CAPM = (89, 44)
+MET4 = (71, 20)
 
 # all lengths in nm
 RULES = {
@@ -64,8 +67,22 @@ RULES = {
     "via2.4a": 85,        # met2 enclosure of via2, one direction
     "met3.1": 300,        # met3 width
     "met3.2": 300,        # met3 spacing
+    "met3.3d": 400,       # met3 spacing to met3 wider than 3 um
     "met3.4": 65,         # met3 enclosure of via2
     "met3.6": 240000,     # met3 area, nm2
+    "via3.1": 200,        # via3 size
+    "via3.2": 200,        # via3 spacing
+    "via3.4": 60,         # met3 enclosure of via3
+    "via3.5": 90,         # met3 enclosure of via3, one direction
+    "met4.1": 300,        # met4 width
+    "met4.2": 300,        # met4 spacing
+    "met4.3": 65,         # met4 enclosure of via3
+    "met4.5b": 400,       # met4 spacing to met4 wider than 3 um
+    "capm.2b": 1200,      # bottom plate spacing, from the capm grown by capm.3
+    "capm.3": 140,        # met3 enclosure of capm
+    "capm.4": 140,        # capm enclosure of via3
+    "capm.5": 140,        # capm spacing to via3
+    "capm.11": 500,       # capm spacing to met3 off its bottom plate
     "nsd.5a": 125,        # nsdm enclosure of diffusion
     "psd.5a": 125,        # psdm enclosure of diffusion
     "psd.5b": 125,        # psdm enclosure of tap
@@ -88,7 +105,7 @@ RESISTOR_HEAD = RULES["licon.1c"] + 2 * RULES["licon.8a"]
 RESISTOR_SPACING = 480     # between resistor bars, as the kit's generator draws them
 STUB_WIDTH = max(RULES["via2.1a"] + 2 * RULES["via2.4"], RULES["via.1a"] + 2 * RULES["met2.4"])
 STUB_PITCH = STUB_WIDTH + RULES["met2.2"]
-TRACK_WIDTH = max(RULES["via2.1a"] + 2 * RULES["met3.4"], RULES["met3.1"])
+TRACK_WIDTH = max(RULES["via2.1a"] + 2 * RULES["met3.4"], RULES["via3.1"] + 2 * RULES["via3.4"], RULES["met3.1"])
 TRACK_PITCH = TRACK_WIDTH + RULES["met3.2"]
 TRACK_MINIMUM = -(-RULES["met3.6"] // TRACK_WIDTH // GRID) * GRID
 
@@ -97,6 +114,16 @@ BLOCK_SPACING = max(RULES["nwell.2a"], RULES["hvi.2a"])
 DEFAULT_SPACING = 1500
 DUMMY_REACH = 1000         # the check's farthest gap from an array's end to its dummy
 VIA1_LANDING = RULES["via.1a"] // 2 + RULES["via.5a"]   # stub center to strap end
+
+# mim capacitors over the rows, their straps on met4
+CAP_STRAP_WIDTH = max(RULES["via3.1"] + 2 * RULES["met4.3"], RULES["met4.1"])
+CAP_STRAP_PITCH = CAP_STRAP_WIDTH + RULES["met4.5b"]
+CAP_SPACING = RULES["capm.2b"]
+CAP_VIA_GAP = max(RULES["capm.5"], RULES["met4.5b"] + RULES["met4.3"])   # capm edge to the bottom plate's via3
+CAP_TAB = CAP_VIA_GAP + RULES["via3.1"] + RULES["via3.5"]                 # bottom plate's reach past the capm
+# the capm keeps capm.3 + capm.2b from the channel, more than capm.11 asks, because Magic checks capm.11 as
+# 1.34 um and KLayout holds other met3 to capm.2b from the capm grown by capm.3
+CAP_CLEARANCE = max(RULES["capm.3"] + RULES["capm.2b"], RULES["capm.11"], CAP_TAB + RULES["met3.3d"])
 
 # implants and wells per device kind
 KINDS = {

@@ -83,6 +83,11 @@ def via2(shapes, x, y):
     shapes.add(rules.VIA2, x - half, y - half, x + half, y + half)
 
 
+def via3(shapes, x, y):
+    half = rules.RULES["via3.1"] // 2
+    shapes.add(rules.VIA3, x - half, y - half, x + half, y + half)
+
+
 def strap_span(left, right, stubs):
     """Strap ends wide enough for `stubs` stubs side by side, centred on left to right."""
     need = (stubs - 1) * rules.STUB_PITCH + 2 * rules.VIA1_LANDING

@@ -22,7 +22,7 @@ w = 0.42
 l = 0.35
 
 [devices.p2]
-kind = "pfet_01v8"
+kind = "pfet_01v8_lvt"
 w = 3.0
 l = 0.35
 fingers = 5
