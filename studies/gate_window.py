@@ -5,7 +5,6 @@ import re
 import subprocess
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 85)
 INPUTS = (-3, 0, 3)
@@ -14,14 +13,15 @@ MODELS = {"n": "nfet_03v3_nvt", "l": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 
 
 def header(process, temp):
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     for name in (f"parameters_fet_{process}", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
                  "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {KIT}/continuous/{name}.spice")
-    lines += [f".include {KIT}/corners/{process}.spice", f".include {KIT}/corners/{process}/specialized_cells.spice",
-              f".include {KIT}/rescap/res_typical__cap_typical.spice",
-              f".include {KIT}/rescap/res_typical__cap_typical__lin.spice",
+        lines.append(f".include {kit}/continuous/{name}.spice")
+    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/res_typical__cap_typical.spice",
+              f".include {kit}/rescap/res_typical__cap_typical__lin.spice",
               ".option gmin=1e-15", f".temp {temp}"]
     return "\n".join(lines)
 
@@ -76,6 +76,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.08)
     parser.add_argument("-j", type=int, default=2)
     arguments = parser.parse_args()
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set, so the kit's models can't be found")
     netlist = Path(arguments.netlist).read_text()
     nodesets = Path(arguments.nodesets).read_text()
     jobs = [(process, temp) for process in PROCESSES for temp in TEMPERATURES]
