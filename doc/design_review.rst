@@ -102,10 +102,11 @@ Findings of the architecture review
        error reaches +4.0 % at ff, -40 C.
      - major
      - In part. The second design puts the loop, its copies and M3 on ``vs``, about
-       0.1 V above vss, with 6-unit, 4-finger devices and every drain on ``vd``. Its
-       gates stay between 0.098 V and 0.794 V at 1.08 V, but M1, M2 and P1 lose
-       saturation at sf, 85 C and fs, 85 C (Squarer, Gate window and headroom). The
-       solver is to choose units, fingers, source and drain voltages together.
+       0.1 V above vss, with 5-unit, 4-finger devices and every drain on ``vd``. Its
+       gates stay between 0.089 V and 0.734 V at 1.08 V, but M1, M2 and their copies
+       lose saturation at sf, 85 C and the cascodes PK1 and PK2 at fs, 85 C (Squarer,
+       Gate window and headroom). The solver is to choose units, fingers, source and
+       drain voltages together.
      - A later part: the solver's window and headroom table, pending as
        ``laidgauss:solver``. Bench ``transfer`` at all 63 points, pending as
        ``gauss:spec:squarer_error``.
@@ -125,9 +126,10 @@ Findings of the architecture review
      - The loop-gain bench cuts each of the six loops and measures its margins at
        I_in = -3 I_B, 0 and +3 I_B, at every corner, temperature and supply, for the
        rows phase_margin and gain_margin. The second design has four loops, each
-       compensated with a MIM capacitor, and still reads -213.6 degrees and -87.0 dB at
-       worst, since its common loop crosses unity near the gate loops (Squarer,
-       Attempts).
+       compensated with MIM capacitors, and the common loop in two stages with its own
+       driver. On the schematic at tt it keeps 56.6 degrees and 12.75 dB, but the
+       extracted netlist reads -135.4 degrees and -39.82 dB at worst, in the common loop
+       and gate1 (Squarer, Results and Attempts).
      - Bench ``loop``, with its tests on stand-in loops and the hand check of its
        unity-gain frequency (Squarer, Benches). Pending as ``gauss:spec:phase_margin``
        and ``gauss:spec:gain_margin``.
@@ -136,9 +138,11 @@ Findings of the architecture review
        10 us with the one-fifth rule between nested loops.
      - major
      - The step bench holds each level to 1 % of full scale 15.5 us to 19.5 us after
-       its step (row squarer_levels), within the 20 us of the plan. The present cell
-       oscillates and misses it by 71.7 % or more. The drivers' 2 uA and the
-       squarer's 11 uA line belong to the redesign and the cancellation path.
+       its step (row squarer_levels), within the 20 us of the plan. The gate drivers
+       have 0.75 uA each and the common and output drivers 0.375 uA, 2.25 uA in all.
+       On the extracted netlist the cell powers up into a limit cycle and misses the
+       levels by 34.0 % or more. The squarer's 11 uA line belongs to the cancellation
+       path.
      - Bench ``step`` at every point. Pending as ``gauss:spec:squarer_levels``.
    * - 13
      - The step bench judged only ripple, so a dead or latched cell read 0 nA and

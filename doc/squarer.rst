@@ -17,64 +17,79 @@ port    direction  meaning
 vdd     supply     1.08 V to 1.32 V
 vss     supply     ground and substrate, tied to the p+ guard ring
 iin     in/out     input current, -3 ib to +3 ib, into the source of the cascode PK2,
-                   a node near 0.85 V
-ib      in         bias current I_B = 2 uA, sourced from vdd into the diode NB
+                   a node near 0.66 V at tt, 27 C
+ib      in         bias current I_B = 2 uA, sourced from vdd into the diode NBK over NB
 isq     out        squared current, sourced into a node near 0.1 V
 ======  =========  =============================================================
 
 Translinear loop
 ----------------
 
-M1, M2 and M3 are equal nfet_03v3_nvt arrays of 4 fingers, each a series stack of 6
+M1, M2 and M3 are equal nfet_03v3_nvt arrays of 4 fingers, each a series stack of 5
 devices of 0.42/0.9 um. Their sources share the node ``vs``, which the poly resistor RS
-holds near 0.1 V above vss with the current of the loop and its copies. All of them sit
-in the substrate, so the body effect is common to the loop. The gates of M1 and M2 are
-joined by the matched poly resistors RA and RB, 6.4 Mohm each, and M3's gate sits at
-their midpoint ``c``. In strong inversion this gives ``sqrt(I_D1) + sqrt(I_D2) =
-2 sqrt(I_M3)``, and with ``I_D2 - I_D1 = I_in`` the sum ``I_D1 + I_D2`` is
-``2 I_M3 + I_in^2 / (8 I_M3)``.
+holds between 0.09 V and 0.13 V above vss with the current of the loop and its copies.
+All of them sit in the substrate, so the body effect is common to the loop. The gates
+of M1 and M2 are joined by the matched poly resistors RA and RB, each 14 segments of
+0.35/20 um, and M3's gate sits at their midpoint ``c``. A segment reads 147 kohm at tt,
+27 C in a separate operating point, so RA and RB are 2.06 Mohm each. In strong
+inversion this gives ``sqrt(I_D1) + sqrt(I_D2) = 2 sqrt(I_M3)``, and with
+``I_D2 - I_D1 = I_in`` the sum ``I_D1 + I_D2`` is ``2 I_M3 + I_in^2 / (8 I_M3)``.
 
-PM3 feeds M3 with I_B, copied from the diode NB on the ``ib`` pin through NBP and PB. P1
-and P2 are equal, so ``I_D2 - I_D1`` is the input current. They reach the loop drains
-through the cascodes PK1 and PK2, and the input enters on the source of PK2, so the
-1 pF of the input source does not load the drain that gate2 holds. PK1 gives P1 the
-same kind of drain as P2, which keeps the two currents equal when I_D1 and I_D2 differ.
+PM3 feeds M3 with I_B. The diode on the ``ib`` pin is NB under the cascode NBK, whose
+gate is also on ``ib``, and NBP under NBPK copies a quarter of I_B into the diode PB, from
+which PM3 and PR4 take I_B again. P1 and P2 are equal arrays of 24 pfet_01v8_lvt of
+1.5/1.5 um, so ``I_D2 - I_D1`` is the input current. They reach the loop drains through
+the cascodes PK1 and PK2, and the input enters on the source of PK2, so the 1 pF of the
+input source does not load the drain that gate2 holds. PK1 gives P1 the same kind of
+drain as P2. NQ1 and NQ2 sink a standing 0.5 uA from each loop drain, so that P1 and P2
+never run out of current at the ends of the input range.
 
 Drain reference and regulation
 ------------------------------
 
-Every loop drain is held at the reference ``vd``. ``vd`` is the drain of NVD, a
-diode-connected stack of 24 loop units on ``vs``, plus the drop across RV, so that it
-follows the knee of the loop device over process and temperature. RX above it sets
-``vx``, from which the diode PKR gives the cascodes' gate voltage ``vk``.
+Every loop drain is held at the reference ``vd``. PVX sources 0.375 uA through RX and
+RV into NVD, a diode-connected stack of 24 loop units on vss, so that ``vd`` follows the
+knee of the loop device over process and temperature. The diode PKR, fed from ``vx``
+above RX, gives the cascodes' gate voltage ``vk``.
 
-Four loops hold the drains. Each of the three gate and output drivers is a pair of
-nfet_01v8_lvt of 1/1 um with a 250 nA tail, whose sensed side feeds a pfet_01v8_lvt
-diode copied onto the output and whose output is pulled down by half the tail.
+Four loops hold the drains. Each has a driver made of a pair of nfet_01v8_lvt of
+1/1 um, whose two sides feed pfet_01v8_lvt diodes, with the sensed side's diode copied
+onto the output and the output pulled down by a fixed sink. The gate drivers have a
+tail of 0.5 uA and a pull-down of 0.25 uA, so that they can source or sink the current
+that RA and RB carry at ``+/-3 ib``. The common and output drivers have half of that.
 
-=======  ============  =============================  ===================================
-loop     sensed node   drives                         compensation
-=======  ============  =============================  ===================================
-gate1    d1            g1, the gate of M1 and M1C     CC1, 0.2 pF from g1 to d1 through RZ1
-gate2    d2            g2, the gate of M2 and M2C     CC2, 0.2 pF from g2 to d2 through RZ2
-common   d3            the mirror PD3 of P1 and P2    CD3, 3 pF from d3 to vss
-output   sum           y5, the gate of PO and POUT    CC5, 1.5 pF from y5 to sum through RZ5
-=======  ============  =============================  ===================================
+=======  ===========  ==============================  ======================================
+loop     holds        drives                          compensation
+=======  ===========  ==============================  ======================================
+gate1    d1 at vd     g1, the gate of M1 and M1C      CC1, 0.30 pF from g1 to d1 through RZ1
+gate2    d2 at vd     g2, the gate of M2 and M2C      CC2, 0.30 pF from g2 to d2 through RZ2
+common   d3 at vd     v3, then N3 into the diode PD3  CC3, 3.0 pF from v3 to d3 through RZ3,
+                      of the 1:24 mirror P1 and P2    and CD3, 10 pF from d3 to vss
+output   sum at vd    y5, the gate of PO and POUT     CC5, 1.5 pF from y5 to sum through RZ5
+=======  ===========  ==============================  ======================================
 
-The common loop's pair drives the diode PD3 directly, and P1 and P2 copy it sixteen
-times. PS3 adds 250 nA into PD3's node, so that the pair is balanced at ``iin = 0``
-and stays within about 32 mV of balance over the input range. The common loop
-therefore holds ``d3`` near ``vd`` rather than on it.
+The common loop is a two-stage loop. Its driver is the first stage, and N3 with the
+mirror, the gate loops and M3 form the second. CC3 spans the second stage, so the loop
+crosses unity near ``g_m / (2 pi CC3)`` of the driver. At tt, 27 C and ``iin = 0`` the
+driver's pair gives 1.40 uS from its two transconductances of 3.01 uS and 2.61 uS in a
+separate operating point, which with 3.03 pF predicts 73.5 kHz. The loop bench reads
+the value in the table of Results. The second stage passes through the gate loops and
+is slow, so above their crossing CC3 couples ``v3`` straight back onto ``d3`` through a
+driver that does not invert. Without CD3 that path is positive feedback, and the cell
+ran away from its operating point within 100 ns. CD3 divides the coupling by four.
+NL3 under N3 limits the current that the common loop can pull from ``y3`` to 0.5 uA,
+which bounds P1 and P2 at power-up.
 
 Output and cancellation
 -----------------------
 
 M1C and M2C, half of M1 and M2, copy the loop currents into ``sum``, which carries
 ``I_M3 + I_in^2 / (16 I_M3)``. PR4, equal to PM3 and with its drain at the same
-voltage, returns I_B into ``sum``, so M3 itself is the replica at ``iin = 0``. PO takes
-the rest, which POUT copies twice to ``isq``. NO sinks a few nanoamperes from ``sum`` so
-that PO always conducts, the deliberate positive residual of the design review,
-finding 3.
+voltage, returns I_B into ``sum``, so M3 itself is the replica at ``iin = 0``. NOS sinks
+a standing 125 nA from ``sum``, and NO a few nanoamperes more, so that PO always
+conducts, the deliberate positive residual of the design review, finding 3. POUT copies
+PO twice into ``q``, NST removes twice NOS's current there, and the cascode PQ on ``vk``
+passes the rest to ``isq``.
 
 The compensation capacitors are cap_mim_m3_1, drawn in a bay to the right of the two
 device rows. The plan puts them over the devices. The kit's rule capm.10 forbids a capm
@@ -94,49 +109,60 @@ stack, where a stack leaves saturation first.
 =========  ===========  ===========  ===========  ===========
 point      g1, +3 ib    g2, -3 ib    g1, -3 ib    g2, +3 ib
 =========  ===========  ===========  ===========  ===========
-tt -40 C   0.304 V      0.299 V      0.639 V      0.658 V
-tt 27 C    0.252 V      0.250 V      0.651 V      0.676 V
-tt 85 C    0.207 V      0.207 V      0.656 V      0.687 V
-ss -40 C   0.351 V      0.349 V      0.715 V      0.745 V
-ss 27 C    0.302 V      0.306 V      0.728 V      0.772 V
-ss 85 C    0.258 V      0.268 V      0.733 V      0.791 V
-ff -40 C   0.257 V      0.252 V      0.565 V      0.578 V
-ff 27 C    0.204 V      0.199 V      0.573 V      0.590 V
-ff 85 C    0.160 V      0.155 V      0.576 V      0.596 V
-sf -40 C   0.202 V      0.196 V      0.540 V      0.556 V
-sf 27 C    0.150 V      0.145 V      0.558 V      0.574 V
-sf 85 C    0.103 V      0.098 V      0.566 V      0.585 V
-fs -40 C   0.404 V      0.405 V      0.718 V      0.759 V
-fs 27 C    0.353 V      0.361 V      0.721 V      0.778 V
-fs 85 C    0.319 V      0.326 V      0.723 V      0.794 V
+tt -40 C   0.299 V      0.300 V      0.615 V      0.619 V
+tt 27 C    0.241 V      0.242 V      0.622 V      0.628 V
+tt 85 C    0.189 V      0.192 V      0.625 V      0.631 V
+ss -40 C   0.352 V      0.354 V      0.698 V      0.704 V
+ss 27 C    0.295 V      0.298 V      0.713 V      0.721 V
+ss 85 C    0.245 V      0.249 V      0.720 V      0.730 V
+ff -40 C   0.248 V      0.248 V      0.538 V      0.541 V
+ff 27 C    0.188 V      0.189 V      0.540 V      0.544 V
+ff 85 C    0.136 V      0.138 V      0.538 V      0.543 V
+sf -40 C   0.200 V      0.201 V      0.511 V      0.517 V
+sf 27 C    0.142 V      0.144 V      0.520 V      0.525 V
+sf 85 C    0.089 V      0.092 V      0.523 V      0.529 V
+fs -40 C   0.396 V      0.397 V      0.713 V      0.719 V
+fs 27 C    0.337 V      0.340 V      0.720 V      0.728 V
+fs 85 C    0.290 V      0.294 V      0.723 V      0.734 V
 =========  ===========  ===========  ===========  ===========
 
 ======  ======================  ==================================
 device  least V_DS - V_DSsat    where
 ======  ======================  ==================================
-M1      -0.025 V                sf, 85 C, iin = -3 ib
-M2      -0.034 V                sf, 85 C, iin = +3 ib
-M3      0.090 V                 sf, 85 C, iin = +3 ib
-M1C     -0.052 V                sf, 85 C, iin = -3 ib
-M2C     -0.062 V                sf, 85 C, iin = +3 ib
-P1      -0.035 V                fs, 85 C, iin = -3 ib
-P2      0.061 V                 fs, 85 C, iin = +3 ib
-PK1     0.025 V                 ss, 85 C, iin = +3 ib
-PK2     0.034 V                 ss, 85 C, iin = -3 ib
-PM3     0.078 V                 fs, 85 C, iin = -3 ib
-PR4     0.153 V                 fs, 85 C, iin = 0
-PO      0.124 V                 fs, 85 C, iin = +3 ib
-PU1     0.205 V                 fs, 85 C, iin = -3 ib
-PU2     0.131 V                 fs, 85 C, iin = +3 ib
-ND1     0.017 V                 sf, 85 C, iin = +3 ib
-ND2     0.013 V                 sf, 85 C, iin = -3 ib
+M1      -0.023 V                sf, 85 C, iin = -3 ib
+M2      -0.026 V                sf, 85 C, iin = +3 ib
+M3      0.082 V                 sf, 85 C, iin = +3 ib
+M1C     -0.080 V                sf, 85 C, iin = -3 ib
+M2C     -0.085 V                sf, 85 C, iin = +3 ib
+P1      0.141 V                 fs, 85 C, iin = -3 ib
+P2      0.219 V                 fs, 85 C, iin = +3 ib
+PK1     -0.019 V                fs, 85 C, iin = -3 ib
+PK2     -0.020 V                fs, 85 C, iin = +3 ib
+PM3     0.280 V                 fs, 85 C, iin = -3 ib
+PR4     0.263 V                 fs, 85 C, iin = 0
+PO      0.216 V                 fs, 85 C, iin = +3 ib
+POUT    0.097 V                 fs, 85 C, iin = +3 ib
+PQ      0.274 V                 sf, 85 C, iin = 0
+NQ1     0.351 V                 sf, 85 C, iin = +3 ib
+NQ2     0.352 V                 sf, 85 C, iin = -3 ib
+N3      0.232 V                 sf, -40 C, iin = -3 ib
+NL3     -0.086 V                ss, 85 C, iin = +3 ib
+NST     0.340 V                 sf, 85 C, iin = 0
+PU1     0.136 V                 fs, 85 C, iin = -3 ib
+PU2     0.124 V                 fs, 85 C, iin = +3 ib
+ND1     0.002 V                 sf, 85 C, iin = +3 ib
+ND2     0.004 V                 sf, 85 C, iin = -3 ib
+PU3     0.362 V                 fs, -40 C, iin = -3 ib
+ND3     0.221 V                 sf, 85 C, iin = +3 ib
 ======  ======================  ==================================
 
-The gates stay between 0.098 V and 0.794 V, inside the reach of their drivers. The
+The gates stay between 0.089 V and 0.734 V, inside the reach of their drivers. The
 margins are short of the plan's 100 mV at several devices. M1, M2 and their copies
-leave saturation at sf, 85 C with the large current, where the knee of the 6-unit
-device lies above ``vd``, and P1 has no margin at fs, 85 C with 6.1 uA. The pull-downs
-ND1 and ND2 reach the lowest gates with 13 mV to 17 mV to spare.
+leave saturation at sf, 85 C with the large current, where the knee of the 5-unit
+device lies above ``vd``. The cascodes PK1 and PK2 have no margin at fs, 85 C, and the
+pull-downs ND1 and ND2 reach the lowest gates with 2 mV to 4 mV to spare. NL3 is a
+current limit and sits in triode whenever the common loop asks for less than its
+0.5 uA, so its margin is not a requirement.
 
 Benches
 -------
@@ -265,41 +291,50 @@ Results
 
 The figures of this section come from ``signoff run signoff/gauss.toml -j 24`` on
 2026-12-24 on this machine, eight cores, which measured the extracted netlist at all 63
-points in spe mode. Its last line was SIGNOFF OPEN. DRC, LVS and extraction pass.
-Every row below is missed and stands in ``signoff/pending``.
+points in spe mode. DRC, LVS and extraction pass. The run was stopped during its fault
+runs, so it gave no verdict and no figures for the faults. Every row below is missed and
+stands in ``signoff/pending``.
 
 ================  ==============  ==============================  ======================
 row               worst           where                           range over the points
 ================  ==============  ==============================  ======================
-squarer_error     38.5 %          fs, 85 C, 1.08 V                5.0 % to 38.5 %
-squarer_settling  9,388 nA        ff_rc_high, -40 C, 1.32 V       2,961 nA to 9,388 nA
-squarer_levels    177.6 %         ff, -40 C, 1.2 V                41.7 % to 177.6 %
-squarer_swing     -48.7 %         ff, -40 C, 1.2 V                -48.7 % to 71.3 %
-phase_margin      -213.6 deg      ss, 85 C, 1.08 V                -213.6 deg to -87.5 deg
-gain_margin       -87.0 dB        ss_rc_low, 85 C, 1.08 V         -87.0 dB to -58.1 dB
+squarer_error     10.74 %         fs, 85 C, 1.08 V                1.59 % to 10.74 %
+squarer_settling  10,425 nA       fs, -40 C, 1.32 V               4,242 nA to 10,425 nA
+squarer_levels    146.1 %         ff, 27 C, 1.32 V                34.0 % to 146.1 %
+squarer_swing     -57.5 %         ff, 27 C, 1.32 V                -57.5 % to 78.2 %
+phase_margin      -135.4 deg      ss_rc_low, 27 C, 1.08 V         -135.4 deg to 79.0 deg
+gain_margin       -39.82 dB       sf, 85 C, 1.08 V                -39.82 dB to 4.59 dB
 ================  ==============  ==============================  ======================
 
-The squarer error meets its row at 17 points, all of them at 27 C or at -40 C with
-1.2 V or more, and is over 8 % at the other 46, where the margins of the table above run
-out. The loop-gain run at ss, -40 C, 1.2 V gave no value, since the kit's xhigh_po model
-raised a value out of range for ``^`` in the operating point.
-
-The loops of the 62 runs that gave values:
+The squarer error meets its row at 53 points and is over 8 % at ten, all of them at
+85 C. The phase margin is met at 5 points. By loop:
 
 =======  ==============================  ==============================
 loop     phase margin                    gain margin
 =======  ==============================  ==============================
-gate1    22.4 deg to 72.2 deg            -87.0 dB to -58.1 dB
-gate2    -110.9 deg to 77.3 deg          -87.0 dB to -50.6 dB
-common   -121.2 deg to -79.5 deg         -21.5 dB to -8.1 dB
-output   -213.6 deg to 110.4 deg         -81.0 dB to 29.1 dB
+gate1    -63.8 deg to 92.8 deg           -39.82 dB to 11.61 dB
+gate2    68.1 deg to 125.3 deg           -7.65 dB to 39.61 dB
+common   -135.4 deg to 85.5 deg          -15.98 dB to 100.3 dB
+output   61.8 deg to 81.7 deg            -10.91 dB to 41.13 dB
 =======  ==============================  ==============================
 
-The return ratios of gate1 and gate2 are negative at dc at most points with the other
-loops closed, which the bench reads as a gain margin at 1 Hz. The common loop crosses
-unity between 543 kHz and 832 kHz at ``iin = 0``, about where the gate loops cross, so
-it has no margin. The cell oscillates by 3.0 uA to 9.4 uA peak to peak, against 14 uA
-to 48 uA in the first design.
+The common loop crosses unity between 58.9 kHz and 93.7 kHz at ``iin = 0``, and at
+73.56 kHz at tt, 27 C, 1.2 V, against the 73.5 kHz of the hand calculation under Drain
+reference and regulation.
+
+The same design on the schematic at tt, 27 C, 1.2 V, from ``signoff sim
+signoff/gauss.toml loop`` and ``step`` with ``--corner tt --schematic``, keeps 56.6 deg
+and 12.75 dB at worst (gate1) and crosses unity at 77.2 kHz in the common loop. Its
+levels at ``iin = 0`` and ``+3 ib`` agree with their dc values within 0.1 % of full
+scale, with 79 nA and 118 nA peak to peak left in the two windows at ``iin = 0``. After
+the step to ``-3 ib`` it swings by 4.17 uA peak to peak and its level is 16.1 % off. The
+extracted netlist loses the margin of the common loop and of gate1.
+
+On the extracted netlist at tt, 27 C, 1.2 V, a transient started from the dc operating
+point with the supplies held stays at that point for the 3 us that it ran. The step
+bench's power-up does not reach it. The cell starts after about 3 us and falls into a
+limit cycle with 0.8 V peak to peak on the gates, so every window of the step bench
+reads 4.2 uA to 10.4 uA peak to peak.
 
 Attempts
 --------
@@ -321,15 +356,45 @@ gave at tt, 27 C, 1.2 V unless it says otherwise.
 4. The common pair degenerated by 570 kohm resistors to slow the common loop. Its
    phase margin rose to 20 deg at ``iin = 0``, and the transfer sweep fell into another
    state at every point.
-5. The design signed off here, with PS3 balancing the common pair and 3 pF on ``d3``.
-   On the schematic at tt its transfer read 6.1 %, the gate loops kept 56 deg to
-   108 deg, and the common loop still crossed unity near 1 MHz with no margin.
+5. The common pair driving the diode PD3 directly, balanced by PS3, with 3 pF on
+   ``d3``. The transfer read 6.1 %, and the common loop crossed unity near 1 MHz, about
+   where the gate loops cross, with no margin.
+6. The common loop in two stages, as now, with 1.5 pF from ``v3`` to ``d3`` and no
+   capacitor on ``d3``, RA and RB of 28 segments of 0.35/80 um, standing currents in
+   the loop drains and NVD on vss. The loop bench met both margins on the schematic,
+   but the step bench's power-up ended in a relaxation oscillation of about 2 us with
+   the gates swinging from rail to rail.
+7. RA and RB of 14 segments of 0.35/20 um, and the limit NL3 under N3. The relaxation
+   became a limit cycle near 3 MHz with ``v3`` reaching 0 V in each period.
+8. CC3 as a series RC from ``v3`` to vss instead of across the second stage. The
+   common loop crossed unity at 6 MHz with -117 deg.
+9. The common driver inverting, with CC3 across it and a limited PMOS and NMOS mirror
+   from ``v3`` onto ``y3``. The gain from ``v3`` to M3's current, about 70 uS, put the
+   crossing near 7 MHz, and the power-up settled 10 uA away from the dc output.
+10. A floor on ``v3`` from a clamp on a replica of N3's gate voltage, so that N3 never
+    turns off. The mean levels came right, and 0.7 V peak to peak at 2.4 MHz remained
+    on ``d3``.
+11. A transient from the dc point with the supplies held showed ``v3`` and ``d3`` rising
+    together within 100 ns. With 1 pF from ``d3`` to vss the point still ran away more
+    slowly, with 3 pF it was at the edge and with 5 pF it held. CD3 of 5 pF gave the
+    right level at ``iin = 0`` on power-up, and gate1 fell to -7 deg at ``+3 ib``.
+12. CD3 of 10 pF and CC3 of 3 pF. The common loop crossed at 76 kHz and gate1 kept
+    52 deg. The dc point at ``-3 ib`` had ``d1`` 55 mV above ``vd``, since the gate drivers
+    had to carry about 90 nA through RA and RB.
+13. RA and RB of 0.35/40 um, 28 and 20 segments. Resonances between 500 kHz and
+    700 kHz took the gate loops to -1 deg and 11 deg.
+14. The design signed off here, 12 with the gate drivers' tail and pull-down doubled.
+    On the schematic every loop keeps 56.6 deg or more at the three inputs, and the
+    levels at ``iin = 0`` and ``+3 ib`` settle. After the step to ``-3 ib`` the cell
+    enters a limit cycle of about 15 us. The branch of M2 carries about 0.6 uA there,
+    so a small shortfall of P2 empties ``d2``, ``g2`` falls to 0 V, ``c`` follows and the
+    common loop winds up until ``d2`` returns, then overshoots.
 
-The common loop is the one that keeps the cell unstable. Its gain from ``d3`` runs
-through the pair's transconductance, the sixteenfold mirror and the gate loops, and
-slowing it to a fifth of the gate loops needs about 15 pF on ``d3`` with this pair.
-A pair with less transconductance for the same current, or a common loop that acts on
-a current with its own bias, is the next step.
+The common loop is stable in the small at every point of the schematic run at tt, but
+the cell has large-signal limit cycles at power-up and after a step to ``-3 ib``. The
+next steps are a bound on how far ``c`` can fall when a gate loop saturates, so that the
+common loop does not wind up, and a study of the parasitics that the extraction adds
+to the common loop and gate1.
 
 First design
 ------------

@@ -20,23 +20,30 @@
 {{ mos("PK1", d="d1", g="vk", s="x1", b="vdd") }}
 {{ mos("PK2", d="d2", g="vk", s="iin", b="vdd") }}
 
-* bias from ib
-{{ mos("NB", d="ib", g="ib", s="vss", b="vss") }}
-{{ mos("NBP", d="vbp", g="ib", s="vss", b="vss") }}
+* bias from ib, sooch cascoded
+{{ mos("NBK", d="ib", g="ib", s="nbk", b="vss") }}
+{{ mos("NB", d="nbk", g="ib", s="vss", b="vss") }}
+{{ mos("NBPK", d="vbp", g="ib", s="nbp", b="vss") }}
+{{ mos("NBP", d="nbp", g="ib", s="vss", b="vss") }}
 {{ mos("PB", d="vbp", g="vbp", s="vdd", b="vdd") }}
 {{ mos("PM3", d="d3", g="vbp", s="vdd", b="vdd") }}
 {{ mos("PR4", d="sum", g="vbp", s="vdd", b="vdd") }}
 {{ mos("NO", d="sum", g="ib", s="vss", b="vss") }}
 
+* standing currents in the loop drains
+{{ mos("NQ1", d="d1", g="ib", s="vss", b="vss") }}
+{{ mos("NQ2", d="d2", g="ib", s="vss", b="vss") }}
+{{ mos("NOS", d="sum", g="ib", s="vss", b="vss") }}
+
 * drain reference vd and cascode bias vk
 {{ mos("PVX", d="vx", g="vbp", s="vdd", b="vdd") }}
 {{ res("RX", r0="vx", r1="vd", b="vss") }}
 {{ res("RV", r0="vd", r1="vn", b="vss") }}
-{{ mos("NVD", d="vn", g="vn", s="vs", b="vss") }}
+{{ mos("NVD", d="vn", g="vn", s="vss", b="vss") }}
 {{ mos("PKR", d="vk", g="vk", s="vx", b="vdd") }}
 {{ mos("NKS", d="vk", g="ib", s="vss", b="vss") }}
 
-{% for tag, sensed, out in [("1", "d1", "g1"), ("2", "d2", "g2"), ("5", "sum", "y5")] %}
+{% for tag, sensed, out in [("1", "d1", "g1"), ("2", "d2", "g2"), ("3", "d3", "v3"), ("5", "sum", "y5")] %}
 * drive {{ out }} from {{ sensed }}
 {{ mos("NP" ~ tag ~ "A", d="a" ~ tag, g=sensed, s="t" ~ tag, b="vss") }}
 {{ mos("NP" ~ tag ~ "B", d="b" ~ tag, g="vd", s="t" ~ tag, b="vss") }}
@@ -53,17 +60,18 @@
 {{ cap("CC2", c0="z2", c1="g2") }}
 {{ res("RZ2", r0="z2", r1="d2", b="vss") }}
 
-* common loop, a pair into the mirror of P1 and P2
-{{ mos("NP3A", d="y3", g="d3", s="t3", b="vss") }}
-{{ mos("NP3B", d="b3", g="vd", s="t3", b="vss") }}
-{{ mos("NT3", d="t3", g="ib", s="vss", b="vss") }}
-{{ mos("PB3", d="b3", g="b3", s="vdd", b="vdd") }}
-{{ mos("PS3", d="y3", g="vbp", s="vdd", b="vdd") }}
+* common loop, second stage into the mirror of P1 and P2
+{{ mos("N3", d="y3", g="v3", s="l3", b="vss") }}
+{{ mos("NL3", d="l3", g="ib", s="vss", b="vss") }}
+{{ cap("CC3", c0="z3", c1="v3") }}
+{{ res("RZ3", r0="z3", r1="d3", b="vss") }}
 {{ cap("CD3", c0="d3", c1="vss") }}
 
-* output
+* output, cascoded, with a standing current under it
 {{ mos("PO", d="sum", g="y5", s="vdd", b="vdd") }}
-{{ mos("POUT", d="isq", g="y5", s="vdd", b="vdd") }}
+{{ mos("POUT", d="q", g="y5", s="vdd", b="vdd") }}
+{{ mos("NST", d="q", g="ib", s="vss", b="vss") }}
+{{ mos("PQ", d="isq", g="vk", s="q", b="vdd") }}
 {{ cap("CC5", c0="z5", c1="y5") }}
 {{ res("RZ5", r0="z5", r1="sum", b="vss") }}
 .ends
