@@ -12,6 +12,10 @@ X1 vdd vss iin ib isq squarer
 
 .include squarer_nodesets.spice
 
+* integrate with gear, since under trap the current through voutput alternates at every time step while every
+* node is steady, and that reads as ripple
+.option method=gear
+
 .control
 
 * dc levels, reached from iin = 0 as the transfer bench reaches them

@@ -157,7 +157,12 @@ def margins(frequency, ratio):
     phases, unity = [], math.nan
     for index in np.flatnonzero((gain[:-1] >= 0) & (gain[1:] < 0) | (gain[:-1] < 0) & (gain[1:] >= 0)):
         at, share = _crossing(logf, gain, 0.0, index)
-        phases.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
+        margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+        # a phase lead at a crossing marks a right-half-plane pole in the ratio, which a bode margin cannot judge, so
+        # the lead itself is read as a negative margin
+        if margin > 180:
+            margin = 180 - margin
+        phases.append(margin)
         if gain[index] >= 0 and math.isnan(unity):
             unity = 10 ** at
     phase_margin = min(phases, default=180.0)

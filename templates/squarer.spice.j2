@@ -60,12 +60,14 @@
 {{ cap("CC2", c0="z2", c1="g2") }}
 {{ res("RZ2", r0="z2", r1="d2", b="vss") }}
 
-* common loop, second stage into the mirror of P1 and P2
+* common loop, degenerated second stage into the mirror of P1 and P2
 {{ mos("N3", d="y3", g="v3", s="l3", b="vss") }}
-{{ mos("NL3", d="l3", g="ib", s="vss", b="vss") }}
-{{ cap("CC3", c0="z3", c1="v3") }}
-{{ res("RZ3", r0="z3", r1="d3", b="vss") }}
+{{ res("RL3", r0="l3", r1="vss", b="vss") }}
+
+* common compensation, dominant pole on d3 and a lead-lag on v3
 {{ cap("CD3", c0="d3", c1="vss") }}
+{{ cap("CC3", c0="z3", c1="vss") }}
+{{ res("RZ3", r0="z3", r1="v3", b="vss") }}
 
 * output, cascoded, with a standing current under it
 {{ mos("PO", d="sum", g="y5", s="vdd", b="vdd") }}

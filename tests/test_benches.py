@@ -17,14 +17,18 @@ FULL = 9 * IB / 8
 SQUARE = "i(vhold) * i(vhold) / 16e-6"
 
 
-def _run(tmp_path, bench, standin, vdd=1.2, **values):
+def _run(tmp_path, bench, standin, vdd=1.2, method=None, **values):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     cell = jinja2.Template((CASES / standin).read_text(), undefined=jinja2.StrictUndefined).render(nets=NETS, **values)
     (tmp_path / "cell.spice").write_text(cell)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     shutil.copy(ROOT / "benches" / "squarer_nodesets.spice", tmp_path)
-    deck = (ROOT / "benches" / bench).read_text().split("\n", 1)
+    deck = (ROOT / "benches" / bench).read_text()
+    if method:
+        assert deck.count(".option method=gear\n") == 1
+        deck = deck.replace(".option method=gear\n", f".option method={method}\n")
+    deck = deck.split("\n", 1)
     (tmp_path / "run.sp").write_text(f"{deck[0]}\n.include cell.spice\n.option gmin=1e-15\n"
                                      f".param vdd={vdd} ib={IB}\n{deck[1]}\n.end\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
@@ -77,9 +81,9 @@ TARGET = f"({SQUARE} + 20e-9) * 1e6"
 SETTLED = "v(lagged) * 1e-6"
 
 
-def _step(tmp_path, output=SETTLED, lag=1, target=TARGET):
+def _step(tmp_path, output=SETTLED, lag=1, target=TARGET, **extra):
     # lag is the stand-in's time constant in microseconds
-    done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=output, lag=lag, target=target)
+    done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=output, lag=lag, target=target, **extra)
     assert done.returncode == 0, done.stdout + done.stderr
     return figures
 
@@ -117,6 +121,29 @@ def test_step_ripple_just_past_the_limit_in_any_window(tmp_path, window):
     figures = _step(tmp_path, output=f"{SETTLED} + {amplitude / 2} * sin(2 * pi * 1e6 * time) * {_in(window)}")
     assert figures["ripple_na"] == pytest.approx(5.1, abs=0.02)
     assert figures["ripple_na"] > limit("squarer_settling", "max")
+
+
+@pytest.mark.parametrize("amplitude", [300e-9, (limit("squarer_settling", "max") + 0.1) * 1e-9])
+def test_step_reads_a_sustained_oscillation_through_gear(tmp_path, amplitude):
+    # the tank's limit cycle is 2 v peak to peak, so the output swings by amplitude
+    output = f"{SETTLED} + {amplitude / 2} * v(tank)"
+    figures = _step(tmp_path, output=output, tank=True)
+    (tmp_path / "trap").mkdir()
+    trapezoidal = _step(tmp_path / "trap", output=output, tank=True, method="trap")
+    assert figures["ripple_na"] == pytest.approx(trapezoidal["ripple_na"], rel=0.01)
+    assert figures["ripple_na"] == pytest.approx(amplitude * 1e9, rel=0.02)
+    assert figures["ripple_na"] > limit("squarer_settling", "max")
+
+
+def test_step_reads_the_trapezoidal_alternation_as_flat(tmp_path):
+    # 50 ff onto the ramp carries 119 na during it, and under trap the current through voutput keeps alternating
+    # at every time step after the ramp has ended
+    (tmp_path / "trap").mkdir()
+    trapezoidal = _step(tmp_path / "trap", edge="50f", method="trap")
+    assert trapezoidal["ripple_na"] > limit("squarer_settling", "max")
+    figures = _step(tmp_path, edge="50f")
+    assert figures["ripple_na"] < 1
+    assert figures["level_error_pct"] < 0.05
 
 
 @pytest.mark.parametrize("window", list(STEPS))

@@ -115,6 +115,47 @@ def test_least_gain_margin_over_several_phase_crossings_in_either_order(gains, l
     assert found.gain_db == pytest.approx(least, abs=0.5)
 
 
+LEADING = [20, 10, -10, -30, -50, -70, -90, -110, -130, -150]
+
+
+def test_a_phase_lead_at_the_crossing_reads_as_a_negative_margin():
+    found = loop.margins(FREQUENCY, _shaped(LEADING, [0, 103, 103, 103, 103, 103, 103, 103, 103, 103]))
+    assert found.phase_deg == pytest.approx(-103, abs=0.01)
+    assert found.phase_deg < limit("phase_margin", "min")
+
+
+def test_a_lead_past_half_a_turn_still_reads_as_a_negative_margin():
+    found = loop.margins(FREQUENCY, _shaped(LEADING, [0, 217.9, 217.9, 217.9, 217.9, 217.9, 217.9, 217.9, 217.9, 217.9]))
+    assert found.phase_deg == pytest.approx(-217.9, abs=0.01)
+
+
+@pytest.mark.parametrize("lead, margin", [(-0.1, 179.9), (0.0, 180.0), (0.1, -0.1)])
+def test_phase_margin_either_side_of_180_degrees(lead, margin):
+    found = loop.margins(FREQUENCY, _shaped(LEADING, [0, lead, lead, lead, lead, lead, lead, lead, lead, lead]))
+    assert found.phase_deg == pytest.approx(margin, abs=1e-6)
+
+
+def test_a_right_half_plane_pole_pair_fails_the_phase_margin():
+    # 2 / (1 - jx - x^2) with x = f / 100 khz crosses unity where x^2 = (1 + sqrt(13)) / 2, leading by 130.6 degrees
+    x = FREQUENCY / 1e5
+    crossing = math.sqrt((1 + math.sqrt(13)) / 2)
+    lead = math.degrees(math.atan2(crossing, 1 - crossing ** 2))
+    found = loop.margins(FREQUENCY, 2 / (1 - 1j * x - x ** 2))
+    assert found.phase_deg == pytest.approx(-lead, abs=0.1)
+    assert found.phase_deg < limit("phase_margin", "min")
+    assert found.unity_hz == pytest.approx(crossing * 1e5, rel=0.01)
+
+
+@pytest.mark.parametrize("phases", [
+    [0, 103, 103, 103, -150, -150, -150, -150, -150, -150],
+    [0, -150, -150, -150, 103, 103, 103, 103, 103, 103],
+])
+def test_a_phase_lead_is_the_least_margin_in_either_order(phases):
+    gains = [20, 10, -10, -10, 10, -20, -40, -60, -80, -100]
+    found = loop.margins(FREQUENCY, _shaped(gains, phases))
+    assert found.phase_deg == pytest.approx(-103, abs=0.5)
+
+
 def test_margins_refuse_a_sweep_that_ends_above_unity():
     with pytest.raises(loop.LoopError, match="top of the sweep"):
         loop.margins(FREQUENCY[:100], _two_pole(FREQUENCY[:100], 1000, 1e3, 1e6))
@@ -259,6 +300,10 @@ def test_squarer_loop_table_cuts_the_squarer():
     assert [entry.name for entry in loops] == ["gate1", "gate2", "common", "output"]
     for entry in loops:
         assert f"Vloop_{entry.name} {entry.net} loop_{entry.name}" in cut
+
+    # the common loop is cut at the gate of N3 and nowhere else
+    moved = [line.split() for line in cut.splitlines() if line.startswith("X") and "loop_common" in line.split()]
+    assert moved and all(re.fullmatch(r"XN3_\d+_\d+", words[0]) and words[2] == "loop_common" for words in moved)
 
 
 # the bench on stand-ins
