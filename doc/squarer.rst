@@ -257,7 +257,7 @@ positive feedback, so its phase starts at -180 degrees, and its gain margin is a
 taken at 1 Hz. The phase margin is 180 degrees plus the phase where ``|T|`` passes 1,
 the least over all such crossings, and 180 degrees for a loop that never reaches 1.
 A phase above 0 at a crossing is a lead that a loop without a right-half-plane pole
-cannot have at a falling crossing, so the lead itself is read as a negative margin.
+cannot have at a falling crossing, so the lead itself is read as a negative phase margin.
 The gain margin is the least of ``-20 log |T|`` where the phase passes -180 degrees
 (modulo 360). For a loop whose phase never gets there, it is taken at 10 GHz.
 

@@ -159,7 +159,7 @@ def margins(frequency, ratio):
         at, share = _crossing(logf, gain, 0.0, index)
         margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
         # a phase lead at a crossing marks a right-half-plane pole in the ratio, which a bode margin cannot judge, so
-        # the lead itself is read as a negative margin
+        # the lead itself is read as a negative phase margin
         if margin > 180:
             margin = 180 - margin
         phases.append(margin)
