@@ -34,25 +34,28 @@ Findings of the architecture review
      - A stacked nvt loop gives an error odd in I_in of about 12 % of full scale, and
        the PMOS diode on the loop exceeds 1.08 V.
      - critical
-     - Fixed in the squarer. M1 and M2 have their sources on vss. The loop sum comes
-       from the matched resistors RA and RB, which carry the same current. No PMOS
-       diode sits on a loop drain. The drains are held by nfet_01v8 sense loops at
-       0.63 V to 0.76 V. The odd part of the error at 2 I_B is +0.0018 % at ss, -40 C,
-       1.08 V and -0.0028 % at ff, 85 C, 1.32 V. The squarer error is 6.81 % at ss,
-       -40 C, 1.08 V and 2.92 % at ff, 85 C, 1.32 V, and met at 58 of 63 points. The
-       solver's headroom report is a later part.
+     - Fixed in the squarer. M1 and M2 have their sources on ``vs``, a common node
+       about 0.1 V above vss. The loop sum comes from the matched resistors RA and RB,
+       which carry the same current. No PMOS diode sits on a loop drain. The gate loops
+       hold the drains at the reference ``vd``. The odd part of the error at 2 I_B lies
+       between +0.58 % and +1.35 % over the 63 points, from the cascodes PK1 and PK2
+       (Squarer, Attempts). The squarer error is 3.93 % at ss, -40 C, 1.08 V and
+       8.81 % at ff, 85 C, 1.32 V, and met at 48 of 63 points. The solver's headroom
+       report is a later part.
      - Bench ``transfer`` (``error_pct``, ``odd_error_pct``) at every point. The
        headroom report belongs to the solver, pending as ``laidgauss:solver``.
    * - 3
      - The loop drains and the PMOS copy follow vdd, so the residual changes sign inside
        the supply range.
      - critical
-     - Fixed in part. The replica M1R and M2R has its drain at the loop voltage, PR and
-       PR4 have equal drain voltages, and NO gives the residual a positive sign. The
-       residual I_sq(0) is 16.3 nA with a slope of -50.5 nA/V at ss, -40 C, 1.08 V, and
-       32.1 nA with -9.1 nA/V at ff, 85 C, 1.32 V. It stays positive at the 62 points
-       that ran (12.4 nA to 89.5 nA). The slope reaches -281 nA/V at fs, 85 C, 1.08 V,
-       well over the budget of about 15 nA/V, so the budget is still open.
+     - Fixed in part. PR4, equal to PM3 and with its drain at the same voltage, returns
+       I_B into the sum, so that M3 is the replica at I_in = 0, and NOS and NO give the
+       residual a positive sign. The residual I_sq(0) is 13.6 nA with a slope of 25.2 nA/V at ss, -40 C, 1.08 V, and
+       53.4 nA with 37.1 nA/V at ff, 85 C, 1.32 V. Over 62 points it lies between
+       8.36 nA and 63.2 nA, and its slope between 14.4 nA/V and 41.2 nA/V, over the
+       budget of about 15 nA/V, so the budget is still open. At sf, -40 C, 1.08 V the
+       bench's operating point lies in a state of the xhigh_po model far outside the
+       supplies, and its residual there is not the cell's (Squarer, Results).
      - Bench ``transfer`` (``residual_na``, ``residual_slope_na_per_v``) at every
        point. Pending as ``laidgauss:squarer:residual_slope``. The static bench's
        ``line_pct_per_v`` is a later part.
@@ -90,12 +93,11 @@ Findings of the architecture review
      - The step bench runs at all 63 points, beside the loop-gain bench, and each
        fault reruns its row at all of them. ``.ci/run`` runs signoff with three jobs a
        core, so that the step bench's fault does not run on one core while the other
-       idles. The oscillating cell makes the transients and the loop sweeps long
-       (Squarer, Results).
+       idles.
      - ``.ci/run`` on a clean clone with an empty HOME, held to two cores of this
-       machine with taskset, took 51 min 42 s on 2026-12-24, against the 60 minutes
-       of the plan. An earlier commit of the same day, with one job a core and a
-       coarser refinement of the loop sweeps, took 55 min 40 s.
+       machine with taskset, took 51 min 42 s on 2026-12-24 on the previous design,
+       against the 60 minutes of the plan. An earlier commit of the same day, with one
+       job a core and a coarser refinement of the loop sweeps, took 55 min 40 s.
    * - 9
      - The gate window. The 8-unit loop device of the plan needs its large gate at
        0.943 V at ss, 85 C, a 0.65 V drain puts it in triode there, and its own loop
@@ -103,7 +105,7 @@ Findings of the architecture review
      - major
      - In part. The second design puts the loop, its copies and M3 on ``vs``, about
        0.1 V above vss, with 5-unit, 4-finger devices and every drain on ``vd``. Its
-       gates stay between 0.089 V and 0.734 V at 1.08 V, but M1, M2 and their copies
+       gates stay between 0.090 V and 0.733 V at 1.08 V, but M1, M2 and their copies
        lose saturation at sf, 85 C and the cascodes PK1 and PK2 at fs, 85 C (Squarer,
        Gate window and headroom). The solver is to choose units, fingers, source and
        drain voltages together.
@@ -127,9 +129,10 @@ Findings of the architecture review
        I_in = -3 I_B, 0 and +3 I_B, at every corner, temperature and supply, for the
        rows phase_margin and gain_margin. The second design has four loops, each
        compensated with MIM capacitors, and the common loop in two stages with its own
-       driver. On the schematic at tt it keeps 56.6 degrees and 12.75 dB, but the
-       extracted netlist reads -135.4 degrees and -39.82 dB at worst, in the common loop
-       and gate1 (Squarer, Results and Attempts).
+       driver. On the extracted netlist it keeps 48.4 degrees and 8.93 dB at tt, 27 C,
+       1.2 V, and reads 31.35 degrees (gate2) and 6.407 dB (common) at worst, both at
+       ss_rc_low, 85 C, 1.32 V. Both margins are met at 10 of the 62 points measured
+       (Squarer, Results and Attempts).
      - Bench ``loop``, with its tests on stand-in loops and the hand check of its
        unity-gain frequency (Squarer, Benches). Pending as ``gauss:spec:phase_margin``
        and ``gauss:spec:gain_margin``.
@@ -139,10 +142,12 @@ Findings of the architecture review
      - major
      - The step bench holds each level to 1 % of full scale 15.5 us to 19.5 us after
        its step (row squarer_levels), within the 20 us of the plan. The gate drivers
-       have 0.75 uA each and the common and output drivers 0.375 uA, 2.25 uA in all.
-       On the extracted netlist the cell powers up into a limit cycle and misses the
-       levels by 34.0 % or more. The squarer's 11 uA line belongs to the cancellation
-       path.
+       have 0.75 uA each, and the common and output drivers are expanding drivers of
+       two offset pairs with 2 uA and 1 uA, 4.5 uA in all against the 2 uA of the
+       plan. On the extracted netlist the cell powers up and follows both steps, the
+       levels are met at 18 of 63 points and the ripple at 4, and the worst level error
+       is 6.33 % at sf, -40 C, 1.08 V (Squarer, Results). The squarer's 11 uA line
+       belongs to the cancellation path.
      - Bench ``step`` at every point. Pending as ``gauss:spec:squarer_levels``.
    * - 13
      - The step bench judged only ripple, so a dead or latched cell read 0 nA and
@@ -154,9 +159,9 @@ Findings of the architecture review
        dead at dc as well, such as one with ib open, fails the swing. The fault
        ``ib_open`` plants that case.
      - Tests of the step bench on a dead, a stuck and an unbiased stand-in and just
-       past each limit, and mutants of its windows and level check. The fault is
-       pending as ``gauss:faults:ib_open``, since squarer_swing fails without it; with
-       it the swing reads 2.7 % or less at every point.
+       past each limit, and mutants of its windows and level check. The squarer swing
+       is met at every point without the fault, 86.6 % at worst, and signoff sees the
+       fault ``ib_open`` caught.
    * - 14
      - In 20 mismatch samples of the first layout the squarer error met 8 % in 5 of
        17 completed runs, and the residual was cut off in 9 of 20.
@@ -205,10 +210,10 @@ Cases of the second review
    * - 3
      - An oscillating squarer passes every DC row.
      - critical
-     - The case holds. The loop gain of the regulation loops, broken at each sense
-       gate, shows negative phase margin at tt, 27 C, 1.2 V, and the step bench shows
-       22 uA to 33 uA peak to peak at every corner while every DC row of the squarer
-       reads normally. Compensation is not in place yet. The squarer description
-       (Squarer, Limits of this design) gives what a study of it found.
+     - The case holds for the first design, which oscillated by 14 uA to 48 uA peak to
+       peak at every point while every DC row of the squarer read normally. The second
+       design no longer oscillates. Its step bench reads 3.15 nA to 476.5 nA peak to
+       peak, and the loop-gain bench reads positive margins at the 62 points measured,
+       short of the rows at most of them (Squarer, Results).
      - Bench ``step`` with the project's row ``squarer_settling`` (1 pF on iin, at most
        5 nA peak to peak). Pending as ``gauss:spec:squarer_settling``.

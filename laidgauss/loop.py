@@ -13,6 +13,7 @@ import numpy as np
 TERMINALS = {"drain": 0, "gate": 1, "source": 2, "body": 3}
 MOS = re.compile(r"^sky130_fd_pr__([np]fet_\w+)$")
 POINTS = (-3, 0, 3)
+SUPPLY_MARGIN = 0.2
 
 
 class LoopError(Exception):
@@ -274,8 +275,14 @@ def run(deck, loops, cell, named, folder, header, netlist):
     (folder / "cut.spice").write_text(cut(Path(netlist).read_text(), cell, loops))
     title, circuit, (operating, injections) = _split(deck)
     top = f"{title}\n.include {Path(header).resolve()}\n.include cut.spice\n"
+    instance = re.search(rf"(?im)^(x\S*)\s[^\n]*\s{re.escape(cell)}\s*$", circuit)
+    if not instance:
+        raise LoopError(f"{deck} places no instance of {cell}")
 
-    _spice(f"{top}{circuit}\n.param point=0\n.control\n{operating}\n.endc\n.end\n", folder, "operating")
+    # the operating points come from the netlist as it is, since the cut's sources change the matrix's order and with
+    # it where gmin stepping lands; on the cut netlist it reached states far outside the supplies at -40 C, 1.32 V
+    _spice(f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{circuit}\n"
+           f".param point=0\n.control\n{operating}\n.endc\n.end\n", folder, "operating")
     # the deck's own nodesets would fight the settled ones, so only these are kept
     plain = re.sub(r"(?im)^\.nodeset\b.*$", "", circuit)
     results = {loop.name: {} for loop in loops}
@@ -283,7 +290,13 @@ def run(deck, loops, cell, named, folder, header, netlist):
         saved = folder / f"operating_{_label(point)}.txt"
         if not saved.is_file():
             raise LoopError(f"the operating-point stage wrote no {saved.name}")
+        voltages = check_operating(saved.read_text(), saved.name)
         nodesets = re.sub(r"(?m)^\.ic\b", ".nodeset", saved.read_text())
+        for loop in loops:
+            sensed = f"{instance[1].lower()}.{loop.net.lower()}"
+            if sensed not in voltages:
+                raise LoopError(f"{saved.name} gives no voltage for {sensed}, the net of loop {loop.name}")
+            nodesets += f".nodeset v({instance[1].lower()}.loop_{loop.name}) = {voltages[sensed]!r}\n"
 
         def inject(names, sweep, tag):
             settings = f"set loops = ( {' '.join(names)} )\n" + (f"set sweep = ( {sweep} )\n" if sweep else "")
@@ -311,6 +324,28 @@ def run(deck, loops, cell, named, folder, header, netlist):
             except LoopError as error:
                 raise LoopError(f"loop {name} at iin = {point} ib: {error}") from None
     return results
+
+
+def check_operating(text, name):
+    """The node voltages of an operating point, refused where a node lies outside the supplies, which only a failed
+    dc solution gives."""
+    voltages = {}
+    for line in text.splitlines():
+        if not line.startswith(".ic"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*", line)
+        if not match:
+            raise LoopError(f"{name} has a line that is not a node voltage: {line.strip()!r}")
+        voltages[match[1]] = float(match[2])
+    if "vdd" not in voltages or "vss" not in voltages:
+        raise LoopError(f"{name} gives no voltage for vdd and vss")
+    low, high = voltages["vss"] - SUPPLY_MARGIN, voltages["vdd"] + SUPPLY_MARGIN
+    outside = {node: value for node, value in voltages.items() if not low <= value <= high}
+    if outside:
+        node, value = max(outside.items(), key=lambda item: max(low - item[1], item[1] - high))
+        raise LoopError(f"{name} holds v({node}) = {value:.6g} V, more than {SUPPLY_MARGIN} V outside the supplies, "
+                        f"and {len(outside)} nodes in all; the dc solution is not valid")
+    return voltages
 
 
 def _label(point):

@@ -43,7 +43,7 @@
 {{ mos("PKR", d="vk", g="vk", s="vx", b="vdd") }}
 {{ mos("NKS", d="vk", g="ib", s="vss", b="vss") }}
 
-{% for tag, sensed, out in [("1", "d1", "g1"), ("2", "d2", "g2"), ("3", "d3", "v3"), ("5", "sum", "y5")] %}
+{% for tag, sensed, out in [("1", "d1", "g1"), ("2", "d2", "g2")] %}
 * drive {{ out }} from {{ sensed }}
 {{ mos("NP" ~ tag ~ "A", d="a" ~ tag, g=sensed, s="t" ~ tag, b="vss") }}
 {{ mos("NP" ~ tag ~ "B", d="b" ~ tag, g="vd", s="t" ~ tag, b="vss") }}
@@ -52,6 +52,22 @@
 {{ mos("PB" ~ tag, d="b" ~ tag, g="b" ~ tag, s="vdd", b="vdd") }}
 {{ mos("PU" ~ tag, d=out, g="a" ~ tag, s="vdd", b="vdd") }}
 {{ mos("ND" ~ tag, d=out, g="ib", s="vss", b="vss") }}
+
+{% endfor %}
+{% for tag, sensed, out in [("3", "d3", "v3"), ("5", "sum", "y5")] %}
+* drive {{ out }} from {{ sensed }} through two offset pairs, so that the drive grows past the offset
+{{ mos("NP" ~ tag ~ "A", d="a" ~ tag, g=sensed, s="t" ~ tag, b="vss") }}
+{{ mos("NP" ~ tag ~ "B", d="vdd", g="vd", s="t" ~ tag, b="vss") }}
+{{ mos("NT" ~ tag, d="t" ~ tag, g="ib", s="vss", b="vss") }}
+{{ mos("PA" ~ tag, d="a" ~ tag, g="a" ~ tag, s="vdd", b="vdd") }}
+{{ mos("PU" ~ tag, d=out, g="a" ~ tag, s="vdd", b="vdd") }}
+{{ mos("NQ" ~ tag ~ "A", d="vdd", g=sensed, s="s" ~ tag, b="vss") }}
+{{ mos("NQ" ~ tag ~ "B", d="b" ~ tag, g="vd", s="s" ~ tag, b="vss") }}
+{{ mos("NS" ~ tag, d="s" ~ tag, g="ib", s="vss", b="vss") }}
+{{ mos("PB" ~ tag, d="b" ~ tag, g="b" ~ tag, s="vdd", b="vdd") }}
+{{ mos("PC" ~ tag, d="m" ~ tag, g="b" ~ tag, s="vdd", b="vdd") }}
+{{ mos("NM" ~ tag, d="m" ~ tag, g="m" ~ tag, s="vss", b="vss") }}
+{{ mos("ND" ~ tag, d=out, g="m" ~ tag, s="vss", b="vss") }}
 
 {% endfor %}
 * gate compensation, miller with nulling resistor
@@ -65,7 +81,9 @@
 {{ res("RL3", r0="l3", r1="vss", b="vss") }}
 
 * common compensation, dominant pole on d3 and a lead-lag on v3
-{{ cap("CD3", c0="d3", c1="vss") }}
+* cd3 returns to vdd, so that the supply ramp lifts d3 above vd and the common driver starts at once
+* instead of waiting for pm3 to charge it
+{{ cap("CD3", c0="d3", c1="vdd") }}
 {{ cap("CC3", c0="z3", c1="vss") }}
 {{ res("RZ3", r0="z3", r1="v3", b="vss") }}
 

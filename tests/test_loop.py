@@ -424,6 +424,31 @@ def test_unity_gain_frequency_against_hand_calculation(tmp_path, monkeypatch):
     assert figures["unity_gain_hz"] == pytest.approx(transconductance / (2 * math.pi * load), rel=0.05)
 
 
+def test_operating_points_come_from_the_uncut_netlist(tmp_path, monkeypatch):
+    _bench(tmp_path, monkeypatch, "ideal.spice.j2", "ideal.toml", "buffer", _ideal_header(),
+           sense=-1, rin=1e15, first=FIRST, second=SECOND)
+    folder = tmp_path / "run"
+    assert f".include {(tmp_path / 'cells.spice').resolve()}" in (folder / "operating.sp").read_text()
+    assert "cut.spice" not in (folder / "operating.sp").read_text()
+    sensed = re.search(r"v\(x1\.y\) = (\S+)", (folder / "operating_zero.txt").read_text())[1]
+    injection = (folder / "injection_zero.sp").read_text()
+    for name in ("buffer", "middle"):
+        assert re.search(rf"^\.nodeset v\(x1\.loop_{name}\) = ", injection, re.M)
+    assert float(re.search(r"^\.nodeset v\(x1\.loop_buffer\) = (\S+)", injection, re.M)[1]) == pytest.approx(float(sensed))
+
+
+def test_bench_fails_on_a_deck_without_the_cell(tmp_path):
+    deck = tmp_path / "loop.sp"
+    deck.write_text(re.sub(r"(?m)^X1 .*$", "", DECK.read_text()))
+    (tmp_path / "squarer_nodesets.spice").write_text((DECK.parent / "squarer_nodesets.spice").read_text())
+    (tmp_path / "cells.spice").write_text(".subckt squarer vdd vss iin ib isq\nR1 vdd m 1k\n"
+                                          "X2 m m vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends\n")
+    (tmp_path / "header.spice").write_text(_ideal_header())
+    with pytest.raises(loop.LoopError, match="places no instance of squarer"):
+        loop.run(deck, [loop.Loop("inner", "m", "gate")], "squarer", "inner", tmp_path, tmp_path / "header.spice",
+                 tmp_path / "cells.spice")
+
+
 def test_bench_fails_on_a_cell_that_lacks_the_cut_net(tmp_path, monkeypatch):
     with pytest.raises(loop.LoopError, match="has no net"):
         _bench(tmp_path, monkeypatch, "transistor.spice.j2", "ideal.toml", "buffer", _kit_header(), load=1e-12)
@@ -449,6 +474,41 @@ def test_injection_data_refuses_garbled_files(tmp_path, text, says):
 def test_injection_data_must_exist(tmp_path):
     with pytest.raises(loop.LoopError, match="wrote no one_voltage.txt"):
         loop._injected(tmp_path, ["one"], "zero")
+
+
+# operating points
+
+def _operating(**voltages):
+    return "* Intermediate Transient Solution\n" + "".join(f".ic v({node}) = {value}\n" for node, value in voltages.items())
+
+
+@pytest.mark.parametrize("node", [0.4, 1.39, -0.19, 1.2])
+def test_operating_point_inside_the_supplies_is_taken(node):
+    loop.check_operating(_operating(vdd=1.2, vss=0, **{"x1.l3": node}), "operating_zero.txt")
+
+
+@pytest.mark.parametrize("node", [1.41, -0.21, 61968.1])
+def test_operating_point_outside_the_supplies_fails(node):
+    with pytest.raises(loop.LoopError, match=r"operating_zero.txt holds v\(x1.l3\) = .* outside the supplies"):
+        loop.check_operating(_operating(vdd=1.2, vss=0, **{"x1.l3": node}), "operating_zero.txt")
+
+
+@pytest.mark.parametrize("nodes", [{"x1.a": 1.5, "x1.b": 9.0}, {"x1.b": 9.0, "x1.a": 1.5}])
+def test_operating_point_names_the_farthest_node_in_either_order(nodes):
+    with pytest.raises(loop.LoopError, match=r"v\(x1.b\) = 9 V.*2 nodes in all"):
+        loop.check_operating(_operating(vdd=1.2, vss=0, **nodes), "operating_zero.txt")
+
+
+@pytest.mark.parametrize("text", [_operating(vss=0, x1=0.5), _operating(vdd=1.2, x1=0.5), "garbled\n"])
+def test_operating_point_without_supplies_fails(text):
+    with pytest.raises(loop.LoopError, match="gives no voltage for vdd and vss"):
+        loop.check_operating(text, "operating_zero.txt")
+
+
+@pytest.mark.parametrize("line", [".ic v(x1.a) = abc", ".ic v(x1.a) =", ".ic x1.a 0.5"])
+def test_operating_point_with_a_garbled_line_fails(line):
+    with pytest.raises(loop.LoopError, match="not a node voltage"):
+        loop.check_operating(_operating(vdd=1.2, vss=0) + line + "\n", "operating_zero.txt")
 
 
 def test_bench_fails_without_its_header(tmp_path):
