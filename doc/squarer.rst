@@ -542,9 +542,14 @@ The expanding drivers let the cell power up and follow the steps, so the swing i
 at every point. What remains in the windows is the slow end of the common loop, whose
 CD3 current shows at the output at ``iin = 0``. Faster settling needs a faster common
 loop, and the common loop is already within a factor of two of the gate loops at the
-ends of the input range, where the margins are lost. The next steps are gate loops
-that keep their speed at the small-current end, so that the common loop can follow,
-and a floor plan that puts the capacitors next to the loops they serve.
+ends of the input range, where the margins are lost. In the sign-off run of Results, at
+tt, 27 C, 1.2 V, the common loop's gain at 100 kHz is 8.5 dB higher at ``-3 ib`` and
+4.9 dB higher at ``+3 ib`` than at ``iin = 0``, and it crosses unity at 182 kHz, 121 kHz
+and 78 kHz. The gate loops inside it turn its phase through -180 degrees between
+300 kHz and 1 MHz, so at ``-3 ib`` it keeps 8.9 dB of gain margin. The next steps are a
+common loop whose gain stays flat over the input range, gate loops that keep their speed
+at the small-current end, and a floor plan that puts the capacitors next to the loops
+they serve.
 
 First design
 ------------
