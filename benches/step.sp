@@ -21,6 +21,9 @@ X1 vdd vss iin ib isq squarer
 * dc levels, reached from iin = 0 as the transfer bench reaches them
 op
 set zero_dc = $&i(voutput)
+set analyses = ( $curplot )
+let ceiling = v(vdd) + 0.2
+set ceiling = $&ceiling
 let full = 9 * v(scale) / 8
 set full = $&full
 let stop = 3 * v(scale)
@@ -34,9 +37,27 @@ set backstep = $&backstep
 dc iinput 0 $stop $step
 let last = i(voutput)[length(i(voutput)) - 1]
 set positive_dc = $&last
+set analyses = ( $analyses $curplot )
 dc iinput 0 $back $backstep
 let last = i(voutput)[length(i(voutput)) - 1]
 set negative_dc = $&last
+set analyses = ( $analyses $curplot )
+
+* a dc state with a named net outside the supplies is not the cell's, so the levels have no reference there; the
+* transient's ripple and swing do not depend on it and are still given
+set dc_valid = 1
+set nets = ( vs vd d1 d2 d3 sum x1 vk vx g1 g2 c vn y3 y5 v3 q a1 a2 vbp l3 t3 s3 t5 s5 a3 b3 a5 b5 m3 m5 )
+foreach analysis $analyses
+  setplot $analysis
+  foreach net $nets
+    let highest = vecmax(v(x1.$net))
+    let lowest = vecmin(v(x1.$net))
+    if highest > $ceiling or lowest < -0.2
+      echo "dc: v(x1.$net) lies between $&lowest V and $&highest V in $analysis, more than 0.2 V outside the supplies"
+      set dc_valid = 0
+    end
+  end
+end
 
 * power-up, then a level every 20 us; each window ends 0.5 us before the next step
 tran 20n 80u
@@ -73,5 +94,10 @@ let positive_level_ua = positive_level * 1e6
 let negative_level_ua = negative_level * 1e6
 let positive_dc_ua = ($positive_dc) * 1e6
 let negative_dc_ua = ($negative_dc) * 1e6
-print ripple_na level_error_pct swing_pct zero_level_ua positive_level_ua negative_level_ua positive_dc_ua negative_dc_ua
+if $dc_valid
+  print ripple_na level_error_pct swing_pct zero_level_ua positive_level_ua negative_level_ua positive_dc_ua negative_dc_ua
+else
+  echo "dc: no level_error_pct, since the dc levels come from a state outside the supplies"
+  print ripple_na swing_pct zero_level_ua positive_level_ua negative_level_ua
+end
 .endc

@@ -40,7 +40,7 @@ Findings of the architecture review
        hold the drains at the reference ``vd``. The odd part of the error at 2 I_B lies
        between +0.58 % and +1.35 % over the 63 points, from the cascodes PK1 and PK2
        (Squarer, Attempts). The squarer error is 3.93 % at ss, -40 C, 1.08 V and
-       8.81 % at ff, 85 C, 1.32 V, and met at 48 of 63 points. The solver's headroom
+       8.81 % at ff, 85 C, 1.32 V, and met at 46 of the 61 points measured. The solver's headroom
        report is a later part.
      - Bench ``transfer`` (``error_pct``, ``odd_error_pct``) at every point. The
        headroom report belongs to the solver, pending as ``laidgauss:solver``.
@@ -51,11 +51,12 @@ Findings of the architecture review
      - Fixed in part. PR4, equal to PM3 and with its drain at the same voltage, returns
        I_B into the sum, so that M3 is the replica at I_in = 0, and NOS and NO give the
        residual a positive sign. The residual I_sq(0) is 13.6 nA with a slope of 25.2 nA/V at ss, -40 C, 1.08 V, and
-       53.4 nA with 37.1 nA/V at ff, 85 C, 1.32 V. Over 62 points it lies between
-       8.36 nA and 63.2 nA, and its slope between 14.4 nA/V and 41.2 nA/V, over the
-       budget of about 15 nA/V, so the budget is still open. At sf, -40 C, 1.08 V the
-       bench's operating point lies in a state of the xhigh_po model far outside the
-       supplies, and its residual there is not the cell's (Squarer, Results).
+       53.4 nA with 37.1 nA/V at ff, 85 C, 1.32 V. Over the 61 points measured it lies
+       between 8.36 nA and 63.2 nA, and its slope between 14.4 nA/V and 41.2 nA/V, over
+       the budget of about 15 nA/V, so the budget is still open. At sf, -40 C, 1.08 V
+       and fs, -40 C, 1.32 V an operating point of the bench lies in a state of the
+       xhigh_po model outside the supplies, and the bench fails there (Squarer,
+       Results).
      - Bench ``transfer`` (``residual_na``, ``residual_slope_na_per_v``) at every
        point. Pending as ``laidgauss:squarer:residual_slope``. The static bench's
        ``line_pct_per_v`` is a later part.
@@ -145,8 +146,8 @@ Findings of the architecture review
        have 0.75 uA each, and the common and output drivers are expanding drivers of
        two offset pairs with 2 uA and 1 uA, 4.5 uA in all against the 2 uA of the
        plan. On the extracted netlist the cell powers up and follows both steps, the
-       levels are met at 18 of 63 points and the ripple at 4, and the worst level error
-       is 6.33 % at sf, -40 C, 1.08 V (Squarer, Results). The squarer's 11 uA line
+       levels are met at 18 of the 62 points measured and the ripple at 4 of 63, and the
+       worst level error is 4.30 % at ss_rc_low, 85 C, 1.32 V (Squarer, Results). The squarer's 11 uA line
        belongs to the cancellation path.
      - Bench ``step`` at every point. Pending as ``gauss:spec:squarer_levels``.
    * - 13

@@ -237,6 +237,12 @@ The transfer bench sweeps ``iin`` over ``+/-3 ib`` with ``isq`` held at 0.1 V an
 (``residual_na``), its slope against vdd over +/-20 mV (``residual_slope_na_per_v``) and
 the part of the error that is odd in ``iin``, at ``2 ib`` (``odd_error_pct``).
 
+After its five dc analyses the bench checks every net of the nodesets. Where one lies
+more than 0.2 V outside the supplies in any of them, it prints an error line with the
+net and its range and exits with 1, so that signoff fails that point instead of taking
+figures from a dc state that is not the cell's. The loop bench makes the same check on
+every node of its operating points (Loop gain).
+
 Step
 ~~~~
 
@@ -267,6 +273,12 @@ The level check compares each window with the cell's own dc output, so a cell th
 dead at dc as well, such as one with no bias, agrees with itself. The swing row catches
 it. Its bound is the least step that a cell meeting squarer_error (8 % at each end) and
 squarer_levels (1 % at each end) can show.
+
+The step bench checks the nets of the nodesets in its three dc analyses as the transfer
+bench does. Where one lies more than 0.2 V outside the supplies, the dc levels are not
+the cell's, so the bench gives no ``level_error_pct`` and signoff reads squarer_levels as
+not measured at that point. The ripple and the swing come from the transient alone and
+are still given.
 
 Loop gain
 ~~~~~~~~~
@@ -371,30 +383,34 @@ default solver stays. Every simulation sets gmin to 1e-15 S through ``[spice] op
 Results
 -------
 
-The figures of this section come from ``signoff run signoff/gauss.toml -j 8`` on
+The figures of this section come from ``signoff run signoff/gauss.toml -j 7`` on
 2026-12-24 on this machine, which measured the extracted netlist at all 63 points in spe
-mode and ran the faults. It took 26 minutes 56 seconds on eight cores that other
-simulations shared. DRC, LVS and extraction pass, and the verdict was SIGNOFF OPEN. The
-squarer covers 198,964 um^2. Every row below except squarer_swing is missed and stands
-in ``signoff/pending``.
+mode and ran the faults. It took 19 minutes 22 seconds on seven cores. DRC, LVS and
+extraction pass, and the verdict was SIGNOFF OPEN. The squarer covers 198,964 um^2. Every row below except squarer_swing is missed and
+stands in ``signoff/pending``.
 
 ================  ==============  ==============================  ======================
 row               worst           where                           range over the points
 ================  ==============  ==============================  ======================
 squarer_error     13.45 %         sf, 85 C, 1.08 V                2.69 % to 13.45 %
 squarer_settling  476.5 nA        ss_rc_low, -40 C, 1.2 V         3.15 nA to 476.5 nA
-squarer_levels    6.33 %          sf, -40 C, 1.08 V               0.39 % to 6.33 %
+squarer_levels    4.30 %          ss_rc_low, 85 C, 1.32 V         0.39 % to 4.30 %
 squarer_swing     86.6 %          sf, 85 C, 1.08 V                86.6 % to 97.2 %
 phase_margin      31.35 deg       ss_rc_low, 85 C, 1.32 V         31.35 deg to 54.33 deg
 gain_margin       6.407 dB        ss_rc_low, 85 C, 1.32 V         6.407 dB to 12.84 dB
 ================  ==============  ==============================  ======================
 
-The squarer error meets its row at 48 points. Of the 15 points over 8 %, 14 are at
-85 C and one is fs, 27 C, 1.08 V. The settling row is met at 4 points and the levels at
-18. The loop bench measured 62 points. At sf, -40 C, 1.08 V the operating point at
-``iin = 0`` held RL3's nodes near -8.5e14 V and the bench failed there, so the two margin
-rows read as not measured. Of the 62 points, 10 meet both margins, 26 miss the phase
-margin and 44 the gain margin. By loop:
+At sf, -40 C, 1.08 V the dc operating point at ``iin = 0`` holds ``y3`` at 1.98 V and RL3's
+nodes near -8.5e14 V, a state of the kit's xhigh_po model (Benches, Loop gain). The
+transfer bench fails there, the step bench gives no level error, and the loop bench
+fails, so these rows are not measured at that point. At fs, -40 C, 1.32 V the transfer
+bench fails as well, since its operating point 20 mV above the supply holds ``g1`` at
+-1.09 V. The table's ranges are over the other points.
+
+The squarer error meets its row at 46 of the 61 points measured. Of the 15 over 8 %,
+14 are at 85 C and one is fs, 27 C, 1.08 V. The settling row is met at 4 of 63 points,
+the levels at 18 of 62. Of the 62 points of the loop bench, 10 meet both margins,
+26 miss the phase margin and 44 the gain margin. By loop:
 
 =======  ==============================  ==============================
 loop     phase margin                    gain margin
@@ -413,13 +429,9 @@ At tt, 27 C, 1.2 V the transfer reads 4.90 % and a residual of 27.5 nA, and the 
 keep 48.4 deg and 8.93 dB at worst, both in the common loop. The step bench reads
 51.6 nA peak to peak, a level error of 1.21 % and a swing of 95.1 %. The cell powers up
 and follows both steps, and what remains in the windows is the slow end of the common
-loop, whose current in CD3 shows at the output (Drain reference and regulation).
-
-The transfer bench's operating point at sf, -40 C, 1.08 V reaches the same state with
-RL3's nodes far outside the supplies, so its residual there, 2 fA, is not the cell's.
-At fs, -40 C, 1.32 V the operating point 20 mV above the supply falls into such a state
-in RA, and the residual slope reads 762,282 nA/V. Over the other 62 points the residual
-lies between 8.36 nA and 63.2 nA, and its slope between 14.4 nA/V and 41.2 nA/V.
+loop, whose current in CD3 shows at the output (Drain reference and regulation). Over
+the 61 points of the transfer bench the residual lies between 8.36 nA and 63.2 nA, and
+its slope between 14.4 nA/V and 41.2 nA/V.
 
 Attempts
 --------

@@ -17,10 +17,10 @@ FULL = 9 * IB / 8
 SQUARE = "i(vhold) * i(vhold) / 16e-6"
 
 
-def _run(tmp_path, bench, standin, vdd=1.2, method=None, **values):
+def _run(tmp_path, bench, standin, vdd=1.2, method=None, nets=NETS, **values):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    cell = jinja2.Template((CASES / standin).read_text(), undefined=jinja2.StrictUndefined).render(nets=NETS, **values)
+    cell = jinja2.Template((CASES / standin).read_text(), undefined=jinja2.StrictUndefined).render(nets=nets, **values)
     (tmp_path / "cell.spice").write_text(cell)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     shutil.copy(ROOT / "benches" / "squarer_nodesets.spice", tmp_path)
@@ -36,8 +36,8 @@ def _run(tmp_path, bench, standin, vdd=1.2, method=None, **values):
     return done, figures
 
 
-def _transfer(tmp_path, square):
-    done, figures = _run(tmp_path, "transfer.sp", "square.spice.j2", square=square)
+def _transfer(tmp_path, square, **values):
+    done, figures = _run(tmp_path, "transfer.sp", "square.spice.j2", square=square, **values)
     assert done.returncode == 0, done.stdout + done.stderr
     return figures
 
@@ -68,6 +68,38 @@ def test_transfer_residual_and_its_slope(tmp_path):
     figures = _transfer(tmp_path, f"{SQUARE} + 20e-9 + 50e-9 * (v(vdd) - 1.2)")
     assert figures["residual_na"] == pytest.approx(20, abs=1e-3)
     assert figures["residual_slope_na_per_v"] == pytest.approx(50, abs=1e-2)
+
+
+@pytest.mark.parametrize("far", [
+    "Vfar l3 vss 1.41",
+    "Vfar l3 vss -0.21",
+    "Bfar m5 vss V = 1.5 * (i(vhold) < -5e-6)",
+    "Bfar vd vss V = 1.5 * (i(vhold) > 5e-6)",
+    "Bfar g1 vss V = 1.5 * (v(vdd) > 1.21)",
+])
+def test_transfer_fails_on_a_named_net_outside_the_supplies(tmp_path, far):
+    done, figures = _run(tmp_path, "transfer.sp", "square.spice.j2", square=SQUARE, extra=far)
+    assert done.returncode != 0
+    assert re.search(r"^error: v\(x1\.\w+\) lies between", done.stdout, re.M)
+    assert figures == {}
+
+
+@pytest.mark.parametrize("near", ["Vnear l3 vss 1.39", "Vnear l3 vss -0.19"])
+def test_transfer_takes_named_nets_just_inside_the_margin(tmp_path, near):
+    figures = _transfer(tmp_path, SQUARE, extra=near)
+    assert abs(figures["error_pct"]) < 1e-6
+
+
+def test_transfer_reports_an_error_for_a_net_that_is_missing(tmp_path):
+    # ngspice exits with 0 here, and signoff fails a run whose log holds an error line
+    done, _ = _run(tmp_path, "transfer.sp", "square.spice.j2", nets=NETS[:-1], square=SQUARE)
+    assert re.search(rf'^Error: RHS "vecmax\(v\(x1\.{NETS[-1]}\)\)" invalid', done.stdout + done.stderr, re.M)
+
+
+@pytest.mark.parametrize("bench", ["transfer.sp", "step.sp"])
+def test_bench_checks_every_net_of_the_nodesets(bench):
+    checked = re.search(r"^set nets = \( (.*) \)$", (ROOT / "benches" / bench).read_text(), re.M)[1].split()
+    assert sorted(checked) == sorted(NETS)
 
 
 def test_transfer_fails_on_a_broken_cell(tmp_path):
@@ -199,3 +231,27 @@ def test_step_fails_on_a_broken_cell(tmp_path):
     done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=SETTLED.replace("lagged", "missing"), lag=1,
                          target=TARGET)
     assert done.returncode != 0 or "level_error_pct" not in figures
+
+
+@pytest.mark.parametrize("far", [
+    "Vfar l3 vss 1.41",
+    "Vfar l3 vss -0.21",
+    "Bfar m5 vss V = 1.5 * (i(vhold) < -5e-6)",
+    "Bfar vd vss V = -0.5 * (i(vhold) > 5e-6)",
+])
+def test_step_gives_no_level_error_on_a_named_net_outside_the_supplies(tmp_path, far):
+    figures = _step(tmp_path, far=far)
+    assert "level_error_pct" not in figures
+    assert figures["swing_pct"] > limit("squarer_swing", "min")
+    assert figures["ripple_na"] < limit("squarer_settling", "max")
+
+
+@pytest.mark.parametrize("near", ["Vnear l3 vss 1.39", "Vnear l3 vss -0.19"])
+def test_step_takes_named_nets_just_inside_the_margin(tmp_path, near):
+    figures = _step(tmp_path, far=near)
+    assert figures["level_error_pct"] < limit("squarer_levels", "max")
+
+
+def test_step_reports_an_error_for_a_net_that_is_missing(tmp_path):
+    done, _ = _run(tmp_path, "step.sp", "settling.spice.j2", nets=NETS[:-1], output=SETTLED, lag=1, target=TARGET)
+    assert re.search(rf'^Error: RHS "vecmax\(v\(x1\.{NETS[-1]}\)\)" invalid', done.stdout + done.stderr, re.M)

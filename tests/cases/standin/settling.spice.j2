@@ -11,6 +11,7 @@ Rlag target lagged {{ lag }}
 Clag lagged vss 1u
 Vpowered powered vss dc 0 pwl(0 0 1n 1)
 Bout vdd isq I = {{ output }}
+{{ far | default('') }}
 {% if tank is defined %}
 
 * van der pol tank

@@ -6,4 +6,5 @@ Vbias ib vss 0.7
 R{{ net }} {{ net }} vss 1meg
 {% endfor %}
 Bout vdd isq I = {{ square }}
+{{ extra | default('') }}
 .ends
