@@ -333,7 +333,8 @@ the kit's xhigh_po model scales its resistance by ``1 - b (sqrt(1 + (k V)^2) - 1
 b = 0.1228, which turns negative above about 210 V across a 0.35/17.5 um segment, so
 such a state solves the model equations though not the device. Without the cuts both
 points reached the intended state, and where the two netlists reached the same state
-they agreed to the last printed digit. Source stepping in place of gmin stepping was
+they agreed to the last printed digit. Without the cuts the point at sf, -40 C, 1.08 V
+lands in such a state instead, as it does in the transfer and step benches (Results). Source stepping in place of gmin stepping was
 also tried, and it moved the failure to the transfer bench at fs, -40 C, 1.2 V. A point
 that still holds a node more than 0.2 V outside the supplies fails the bench, with the
 node's name, instead of being measured.
@@ -379,15 +380,14 @@ not built, which aborts the loop-gain bench's ac runs, and under hsa at tt, 27 C
 with the earlier nodesets on eight nets, it reached another dc state (913 %), so the
 default solver stays. Every simulation sets gmin to 1e-15 S through ``[spice] options``.
 
-
 Results
 -------
 
 The figures of this section come from ``signoff run signoff/gauss.toml -j 7`` on
 2026-12-24 on this machine, which measured the extracted netlist at all 63 points in spe
 mode and ran the faults. It took 19 minutes 22 seconds on seven cores. DRC, LVS and
-extraction pass, and the verdict was SIGNOFF OPEN. The squarer covers 198,964 um^2. Every row below except squarer_swing is missed and
-stands in ``signoff/pending``.
+extraction pass, and the verdict was SIGNOFF OPEN. The squarer covers 198,964 um^2.
+Every row below except squarer_swing is missed and stands in ``signoff/pending``.
 
 ================  ==============  ==============================  ======================
 row               worst           where                           range over the points
