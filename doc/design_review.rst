@@ -96,9 +96,9 @@ Findings of the architecture review
        core, so that the step bench's fault does not run on one core while the other
        idles.
      - ``.ci/run`` on a clean clone with an empty HOME, held to two cores of this
-       machine with taskset, took 51 min 42 s on 2026-12-24 on the previous design,
-       against the 60 minutes of the plan. An earlier commit of the same day, with one
-       job a core and a coarser refinement of the loop sweeps, took 55 min 40 s.
+       machine with taskset, took 56 min 4 s on 2026-12-24 for this design, against
+       the 60 minutes of the plan, and ended with SIGNOFF OPEN. The previous design
+       took 51 min 42 s the same day.
    * - 9
      - The gate window. The 8-unit loop device of the plan needs its large gate at
        0.943 V at ss, 85 C, a 0.65 V drain puts it in triode there, and its own loop
