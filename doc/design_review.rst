@@ -8,7 +8,7 @@ plan. Each row gives the failing case, its severity, what the project did about 
 the test or run that covers it. Rows whose part is not built yet say so, and their
 items stand in ``signoff/pending``.
 
-The figures quoted come from ``signoff run signoff/gauss.toml`` of 2026-12-24 on this
+The figures quoted come from ``signoff run signoff/gauss.toml`` of 2026-12-25 on this
 machine, in ngspice's spe mode, on the netlist that Magic extracted from the layout,
 unless a row names another run.
 
@@ -38,9 +38,9 @@ Findings of the architecture review
        about 0.1 V above vss. The loop sum comes from the matched resistors RA and RB,
        which carry the same current. No PMOS diode sits on a loop drain. The gate loops
        hold the drains at the reference ``vd``. The odd part of the error at 2 I_B lies
-       between +0.58 % and +1.35 % over the 63 points, from the cascodes PK1 and PK2
-       (Squarer, Attempts). The squarer error is 3.93 % at ss, -40 C, 1.08 V and
-       8.81 % at ff, 85 C, 1.32 V, and met at 46 of the 61 points measured. The solver's headroom
+       between +0.58 % and +1.35 % over the 62 points measured, from the cascodes PK1
+       and PK2 (Squarer, Attempts). The squarer error is 3.93 % at ss, -40 C, 1.08 V and
+       8.81 % at ff, 85 C, 1.32 V, and met at 47 of the 62 points measured. The solver's headroom
        report is a later part.
      - Bench ``transfer`` (``error_pct``, ``odd_error_pct``) at every point. The
        headroom report belongs to the solver, pending as ``laidgauss:solver``.
@@ -51,12 +51,14 @@ Findings of the architecture review
      - Fixed in part. PR4, equal to PM3 and with its drain at the same voltage, returns
        I_B into the sum, so that M3 is the replica at I_in = 0, and NOS and NO give the
        residual a positive sign. The residual I_sq(0) is 13.6 nA with a slope of 25.2 nA/V at ss, -40 C, 1.08 V, and
-       53.4 nA with 37.1 nA/V at ff, 85 C, 1.32 V. Over the 61 points measured it lies
-       between 8.36 nA and 63.2 nA, and its slope between 14.4 nA/V and 41.2 nA/V, over
-       the budget of about 15 nA/V, so the budget is still open. At sf, -40 C, 1.08 V
-       and fs, -40 C, 1.32 V an operating point of the bench lies in a state of the
-       xhigh_po model outside the supplies, and the bench fails there (Squarer,
-       Results).
+       53.4 nA with 37.1 nA/V at ff, 85 C, 1.32 V. Over the 62 points measured it lies
+       between 6.12 nA and 63.2 nA, and its slope between 14.4 nA/V and 41.2 nA/V, over
+       the budget of about 15 nA/V, so the budget is still open. At fs, -40 C, 1.32 V an
+       operating point of the bench lies in a state of the xhigh_po model outside the
+       supplies, and the bench fails there (Squarer, Results). A replica of M3 that
+       would keep the current of the capacitors on ``d3`` off the output at
+       ``iin = 0`` cost the loops their margins and was not kept (Squarer, Attempts,
+       26).
      - Bench ``transfer`` (``residual_na``, ``residual_slope_na_per_v``) at every
        point. Pending as ``laidgauss:squarer:residual_slope``. The static bench's
        ``line_pct_per_v`` is a later part.
@@ -130,10 +132,12 @@ Findings of the architecture review
        I_in = -3 I_B, 0 and +3 I_B, at every corner, temperature and supply, for the
        rows phase_margin and gain_margin. The second design has four loops, each
        compensated with MIM capacitors, and the common loop in two stages with its own
-       driver. On the extracted netlist it keeps 48.4 degrees and 8.93 dB at tt, 27 C,
-       1.2 V, and reads 31.35 degrees (gate2) and 6.407 dB (common) at worst, both at
-       ss_rc_low, 85 C, 1.32 V. Both margins are met at 10 of the 62 points measured
-       (Squarer, Results and Attempts).
+       driver, and the channel's track order keeps the loops' nets apart. On the
+       extracted netlist it keeps 46.85 degrees and 10.86 dB at tt, 27 C, 1.2 V, and
+       reads 34.91 degrees at ss_rc_low, 85 C, 1.08 V and 7.044 dB at ff_rc_high, -40 C,
+       1.08 V at worst, both in gate1. Both margins are met at 24 of 63 points, and the
+       common loop keeps its gain margin at all of them (Squarer, Results and
+       Attempts).
      - Bench ``loop``, with its tests on stand-in loops and the hand check of its
        unity-gain frequency (Squarer, Benches). Pending as ``gauss:spec:phase_margin``
        and ``gauss:spec:gain_margin``.
@@ -146,8 +150,8 @@ Findings of the architecture review
        have 0.75 uA each, and the common and output drivers are expanding drivers of
        two offset pairs with 2 uA and 1 uA, 4.5 uA in all against the 2 uA of the
        plan. On the extracted netlist the cell powers up and follows both steps, the
-       levels are met at 18 of the 62 points measured and the ripple at 4 of 63, and the
-       worst level error is 4.30 % at ss_rc_low, 85 C, 1.32 V (Squarer, Results). The squarer's 11 uA line
+       levels are met at 27 of 63 points and the ripple at 7, and the worst level error
+       is 6.16 % at sf, -40 C, 1.08 V (Squarer, Results). The squarer's 11 uA line
        belongs to the cancellation path.
      - Bench ``step`` at every point. Pending as ``gauss:spec:squarer_levels``.
    * - 13
@@ -161,8 +165,11 @@ Findings of the architecture review
        ``ib_open`` plants that case.
      - Tests of the step bench on a dead, a stuck and an unbiased stand-in and just
        past each limit, and mutants of its windows and level check. The squarer swing
-       is met at every point without the fault, 86.6 % at worst, and signoff sees the
-       fault ``ib_open`` caught.
+       is met at every point without the fault, 86.6 % at worst. With the fault the
+       swing falls below 82 % at 55 of the 62 points that give a value, but at ss,
+       -40 C, 1.32 V ngspice prints an error from the kit's xhigh_po model during gmin
+       stepping, so signoff voids that run and does not see the fault caught. Pending
+       as ``gauss:faults:ib_open``.
    * - 14
      - In 20 mismatch samples of the first layout the squarer error met 8 % in 5 of
        17 completed runs, and the residual was cut off in 9 of 20.

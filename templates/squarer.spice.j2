@@ -81,9 +81,10 @@
 {{ res("RL3", r0="l3", r1="vss", b="vss") }}
 
 * common compensation, dominant pole on d3 and a lead-lag on v3
-* cd3 returns to vdd, so that the supply ramp lifts d3 above vd and the common driver starts at once
-* instead of waiting for pm3 to charge it
+* three quarters of the capacitance on d3 return to vdd and a quarter to vss, so that the supply ramp lifts d3 to
+* about three quarters of vdd, above vd, and the common driver starts at once without a long slew back
 {{ cap("CD3", c0="d3", c1="vdd") }}
+{{ cap("CD3G", c0="d3", c1="vss") }}
 {{ cap("CC3", c0="z3", c1="vss") }}
 {{ res("RZ3", r0="z3", r1="v3", b="vss") }}
 

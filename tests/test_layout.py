@@ -173,8 +173,7 @@ def test_caps_draw_a_capm_of_each_unit_beside_the_devices_of_its_row(caps):
             assert x0 > box[1][0] or x1 < box[0][0] or y0 > box[1][1] or y1 < box[0][1]
 
 
-def test_each_plate_lands_on_its_track_by_via3(caps):
-    _, library = caps
+def _plate_tracks(library):
     top = _cell(library, "caps")
     capms = sorted(_on(top, rules.CAPM), key=lambda polygon: _middle(polygon)[::-1])
     metal3, metal4 = _merged(top, rules.MET3), _merged(top, rules.MET4)
@@ -198,8 +197,13 @@ def test_each_plate_lands_on_its_track_by_via3(caps):
         far = [cut for cut in outside if strap.contain(cut) and cut != tab[0]]
         assert len(far) == 1
         ends.append((track(landing[0]), track(far[0])))
-    cg_0, cg_1, cc = ends
     vss = next(label.origin[1] for label in top.labels if label.text == "vss")
+    return ends, vss
+
+
+def test_each_plate_lands_on_its_track_by_via3(caps):
+    _, library = caps
+    (cg_0, cg_1, cc), vss = _plate_tracks(library)
     assert cg_0 == cg_1
     assert cg_0[1] == pytest.approx(vss)
     assert cc[1] == cg_0[0]
@@ -222,4 +226,35 @@ def test_rows_refuse_a_capacitor():
     design, subcircuit = _case("caps")
     design.layout = dict(design.layout, rows=[["mn", "cg"], ["mp"]])
     with pytest.raises(design_file.DesignError, match="rows place the capacitors cg, which \\[layout\\] caps draws"):
+        layout.draw(design, subcircuit)
+
+
+def test_tracks_follow_the_ports_by_name_unless_listed():
+    design, _ = _case("caps")
+    found = {"vdd", "vss", "a", "n1", "n2", "n3"}
+    assert layout.cell.track_order(design, ["vdd", "vss", "a"], found) == ["vdd", "vss", "a", "n1", "n2", "n3"]
+    design.layout = dict(design.layout, tracks=["n3", "n1"])
+    assert layout.cell.track_order(design, ["vdd", "vss", "a"], found) == ["vdd", "vss", "a", "n3", "n1", "n2"]
+
+
+def test_caps_draw_with_their_tracks_listed(caps):
+    pitch = rules.TRACK_PITCH / 1000
+    (_, _, (n1, n2)), vss = _plate_tracks(caps[1])
+    assert (n1 - vss, n2 - vss) == (pytest.approx(2 * pitch), pytest.approx(3 * pitch))
+    design, subcircuit = _case("caps")
+    design.layout = dict(design.layout, tracks=["n2", "n1"])
+    library = layout.draw(design, subcircuit)
+    layout.check(library, design)
+    (_, _, (n1, n2)), vss = _plate_tracks(library)
+    assert (n2 - vss, n1 - vss) == (pytest.approx(2 * pitch), pytest.approx(3 * pitch))
+
+
+@pytest.mark.parametrize("tracks, says", [(["n9"], "tracks name n9, which are not inner nets"),
+                                          (["a"], "tracks name a, which are not inner nets"),
+                                          (["n1", "n1"], "tracks name n1 more than once"),
+                                          ("n1", "tracks must be a list of net names")])
+def test_tracks_must_name_inner_nets_once(tracks, says):
+    design, subcircuit = _case("caps")
+    design.layout = dict(design.layout, tracks=tracks)
+    with pytest.raises(design_file.DesignError, match=says):
         layout.draw(design, subcircuit)

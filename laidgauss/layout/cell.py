@@ -8,7 +8,7 @@ from ..design import DesignError
 from . import capacitor, mos, resistor, ring, rules
 from .shapes import Shapes, via1, via2
 
-LAYOUT_KEYS = {"rows", "caps", "ground", "spacing"}
+LAYOUT_KEYS = {"rows", "caps", "ground", "spacing", "tracks"}
 STUB_TRIES = 2000
 
 
@@ -256,4 +256,20 @@ def _nets(design, ports, placed_rows, units, ground):
     missing = [port for port in ports if port not in found]
     if missing:
         raise DesignError(f"{design.name}: ports {', '.join(missing)} reach no device")
-    return list(ports) + sorted(found - set(ports))
+    return track_order(design, ports, found)
+
+
+def track_order(design, ports, found):
+    """The nets of the channel's tracks, bottom up."""
+    # listed nets take the tracks next to the ports in their order, so that the design can keep two nets that must not
+    # couple apart; the rest follow by name
+    listed = design.layout.get("tracks", [])
+    if not isinstance(listed, list) or not all(isinstance(net, str) for net in listed):
+        raise DesignError(f"{design.name}: [layout] tracks must be a list of net names")
+    wrong = sorted({net for net in listed if net not in found or net in ports})
+    if wrong:
+        raise DesignError(f"{design.name}: [layout] tracks name {', '.join(wrong)}, which are not inner nets of the cell")
+    twice = sorted({net for net in listed if listed.count(net) > 1})
+    if twice:
+        raise DesignError(f"{design.name}: [layout] tracks name {', '.join(twice)} more than once")
+    return list(ports) + listed + sorted(found - set(ports) - set(listed))

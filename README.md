@@ -15,7 +15,7 @@ The project also needs `signoff`, the machine's sign-off command. It runs the ki
 
 | path | content |
 |---|---|
-| `design/CELL.toml` | device sizes, the placement rows and the capacitor bay (`[layout] caps`), read by the netlist template and the layout generator |
+| `design/CELL.toml` | device sizes, the placement rows, the capacitor bay (`[layout] caps`) and the order of the channel tracks (`[layout] tracks`), read by the netlist template and the layout generator |
 | `templates/CELL.spice.j2` | jinja2 netlist, rendered to `build/cells/CELL.spice` (the LVS schematic) |
 | `laidgauss/` | the tool: design files, netlists, the gdstk layout generator in `laidgauss/layout/` |
 | `benches/` | ngspice decks that signoff runs, and the loop table of the loop-gain bench |
