@@ -98,9 +98,10 @@ Findings of the architecture review
        core, so that the step bench's fault does not run on one core while the other
        idles.
      - ``.ci/run`` on a clean clone with an empty HOME, held to two cores of this
-       machine with taskset, took 56 min 4 s on 2026-12-24 for this design, against
-       the 60 minutes of the plan, and ended with SIGNOFF OPEN. The previous design
-       took 51 min 42 s the same day.
+       machine with taskset, took 87 min 28 s on 2026-12-25 for this design and ended
+       with SIGNOFF OPEN, while a sign-off run held to the other six cores shared the
+       machine. The plan allows 60 minutes. The previous design took 56 min 4 s on
+       2026-12-24 with no other run on the machine.
    * - 9
      - The gate window. The 8-unit loop device of the plan needs its large gate at
        0.943 V at ss, 85 C, a 0.65 V drain puts it in triode there, and its own loop

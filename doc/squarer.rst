@@ -385,7 +385,12 @@ rerun by
   (ss, -40 C, 1.2 V). In the sign-off run of 2026-12-25 it voided the step bench's run
   at ss, -40 C, 1.32 V under the fault ``ib_open``, where the operating point with
   ``ib`` open fails gmin and source stepping, so signoff reads squarer_swing there as
-  an error and does not see the fault caught.
+  an error and does not see the fault caught. A second run on 2026-12-25 with gmin stepping turned off in the step
+  bench (``.option gminsteps=0``) gave no error there, and signoff saw the fault caught,
+  but without the fault the bench then reached dc states outside the supplies at
+  ff_rc_high, -40 C, 1.08 V and fs, -40 C, 1.2 V and lost its levels at both, where
+  the bench with gmin stepping reads 1.79 % and 1.09 %. The step bench keeps gmin
+  stepping, and the fault stands in ``signoff/pending``.
 
 KLU was tried as the solver. It refuses a nodeset on a node whose matrix entry it has
 not built, which aborts the loop-gain bench's ac runs, and under hsa at tt, 27 C, 1.2 V,
@@ -433,18 +438,23 @@ output   68.70 deg to 84.54 deg          12.78 dB to 19.36 dB
 =======  ==============================  ==============================
 
 The common loop keeps its gain margin at every point and misses the phase margin at 21,
-at ss_rc_low, ss, sf and once at tt, ten of them at -40 C. Gate1 misses its gain margin at 21
-points, 15 of them at -40 C, and both gate loops lose their phase margin at ss_rc_low and
-ss, where the loop devices are slowest. The common loop crosses unity between 55.8 kHz and
-97.4 kHz at ``iin = 0``, and at 78.5 kHz at tt, 27 C, 1.2 V.
+at ss_rc_low, ss, sf and once at tt, ten of them at -40 C. Gate1 misses its gain margin
+at 21 points, 15 of them at -40 C, and both gate loops lose their phase margin at
+ss_rc_low and ss, where the loop devices are slowest, and gate1 once at tt. The common
+loop crosses unity between 55.8 kHz and 97.4 kHz at ``iin = 0``, and at 78.5 kHz at tt,
+27 C, 1.2 V.
 
 At tt, 27 C, 1.2 V the transfer reads 4.90 % and a residual of 27.5 nA, and the loops
 keep 46.85 deg in the common loop and 10.86 dB in gate1 at worst. The step bench reads
 2.96 nA peak to peak and a swing of 95.1 %, but a level error of 1.23 %. In both windows
 at ``iin = 0`` the output reads 0 nA against the 27.5 nA of the dc transfer, since M3
 still carries a little less than I_B, so PO is cut off and the output hides the slow end
-of the common loop. Over the 62 points of the transfer bench the residual lies between
-6.12 nA and 63.2 nA, and its slope between 14.4 nA/V and 41.2 nA/V.
+of the common loop. The same step deck at that point, run again with its waveforms
+written, shows the output after the return to 0 at 40.5 us falling from 1193 nA at 44 us
+to 264 nA at 50 us, a factor of e in about 4 us, and ``d3`` then passing below ``vd``
+by up to 4.3 mV at 54 us, where PO cuts off. Over the 62 points of the transfer bench
+the residual lies between 6.12 nA and 63.2 nA, and its slope between 14.4 nA/V and 41.2
+nA/V.
 
 Attempts
 --------
@@ -675,16 +685,20 @@ and what it gave at tt, 27 C, 1.2 V unless it says otherwise.
 
 The expanding drivers let the cell power up and follow the steps, so the swing is met
 at every point. The track order left the common loop its gain margin at every point, and
-the split of the capacitance on ``d3`` settled the window after power-up at most points.
+the split of the capacitance on ``d3`` brought the window after power-up within 5 nA at
+27 points against 17, and its worst from 613.7 nA to 139.8 nA.
 What remains in the windows is the slow end of the common loop after a step, and at
 ``iin = 0`` the cut-off output hides it, so the levels miss there by up to the residual
 of the dc transfer. The gate loops set most of the remaining margins. In the sign-off
 run of Results, at tt, 27 C, 1.2 V, the common loop crosses unity at 179 kHz, 78 kHz and
 123 kHz at ``-3 ib``, 0 and ``+3 ib``, while the gate loop at its small-current end
 crosses at 422 kHz for gate1 at ``+3 ib`` and 402 kHz for gate2 at ``-3 ib``, so the
-common loop is within a factor of 2.5 of the gate loops inside it. The next steps are
-gate loops that keep their speed at the small-current end, nulling resistors that follow
-the process, and a floor plan that puts the capacitors next to the loops they serve.
+common loop is within a factor of 2.5 of the gate loops inside it. In the extracted
+netlist of that run the wiring puts 169 fF on ``d1`` and 171 fF on ``d2``, whose tracks
+run 541 um and 573 um along the rows. The next steps are a
+floor plan that keeps each gate loop and its capacitor together, so that the gate loops
+keep their speed at the small-current end, and nulling resistors that follow the
+process.
 
 First design
 ------------
