@@ -30,21 +30,22 @@ dc iinput 0 $back $backstep
 wrnodev operating_negative.txt
 .endc
 
-* voltage injection, then current injection, at each cut in turn; the runner may narrow the sweep
+* voltage injection, then current injection, at each wire in turn; every run writes the voltage beyond each cut and
+* the current through it, and the runner sets the wires and the probes and may narrow the sweep
 .control
 if $?sweep = 0
   set sweep = ( dec 25 1 10g )
 end
 set wr_singlescale
 set wr_vecnames
-foreach loop $loops
-  alter @v.x1.vloop_{$loop}[acmag] = 1
+foreach wire $wires
+  alter @v.x1.vloop_{$wire}[acmag] = 1
   ac $sweep
-  wrdata {$loop}_voltage.txt v(x1.loop_{$loop})
-  alter @v.x1.vloop_{$loop}[acmag] = 0
-  alter @i.x1.iloop_{$loop}[acmag] = 1
+  wrdata {$wire}_voltage.txt $probes
+  alter @v.x1.vloop_{$wire}[acmag] = 0
+  alter @i.x1.iloop_{$wire}[acmag] = 1
   ac $sweep
-  wrdata {$loop}_current.txt i(v.x1.vloop_{$loop})
-  alter @i.x1.iloop_{$loop}[acmag] = 0
+  wrdata {$wire}_current.txt $probes
+  alter @i.x1.iloop_{$wire}[acmag] = 0
 end
 .endc

@@ -1,9 +1,11 @@
-squarer power-up and input steps of +/-3 ib into 1 pF on iin, each settled level held against the dc transfer
+squarer power-up, input steps of +/-3 ib and of 120 nA into 1 pF on iin, each settled level held against the dc transfer
 
 Vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vground vss 0 0
 Ibias vdd ib dc {ib} pwl(0 0 1u {ib})
-Iinput vdd input dc 0 pwl(0 0 20.5u 0 20.51u {3*ib} 40.5u {3*ib} 40.51u 0 60.5u 0 60.51u {-3*ib})
+Iinput vdd input dc 0 pwl(0 0 20.5u 0 20.51u {0.06*ib} 26.5u {0.06*ib} 26.51u {3*ib} 46.5u {3*ib} 46.51u {2.94*ib}
++ 52.5u {2.94*ib} 52.51u {ib} 62.5u {ib} 62.51u {0.94*ib} 68.5u {0.94*ib} 68.51u 0 88.5u 0 88.51u {-ib} 98.5u {-ib}
++ 98.51u {-0.94*ib} 104.5u {-0.94*ib} 104.51u {-3*ib} 124.5u {-3*ib} 124.51u {-2.94*ib})
 Vinput input iin 0
 Cinput iin 0 1p
 Voutput isq 0 0.1
@@ -34,6 +36,10 @@ set stop = $&stop
 set step = $&step
 set back = $&back
 set backstep = $&backstep
+let fine = v(scale) / 50
+let backfine = -fine
+set fine = $&fine
+set backfine = $&backfine
 dc iinput 0 $stop $step
 let last = i(voutput)[length(i(voutput)) - 1]
 set positive_dc = $&last
@@ -43,10 +49,27 @@ let last = i(voutput)[length(i(voutput)) - 1]
 set negative_dc = $&last
 set analyses = ( $analyses $curplot )
 
-* a dc state with a named net outside the supplies is not the cell's, so the levels have no reference there; the
-* transient's ripple and swing do not depend on it and are still given
+* dc changes of the small steps, on sweeps of ib / 50 from iin = 0, where 0.06 ib is three points
+dc iinput 0 $stop $fine
+let gates = v(x1.g2) - v(x1.g1)
+let change = gates[3] - gates[0]
+set zero_change = $&change
+let change = i(voutput)[147] - i(voutput)[150]
+set plus_three_change = $&change
+let change = i(voutput)[47] - i(voutput)[50]
+set plus_one_change = $&change
+set changes = ( $curplot )
+dc iinput 0 $back $backfine
+let change = i(voutput)[47] - i(voutput)[50]
+set minus_one_change = $&change
+let change = i(voutput)[147] - i(voutput)[150]
+set minus_three_change = $&change
+set changes = ( $changes $curplot )
+
+* a dc state with a named net outside the supplies is not the cell's, so the levels or the small steps' changes
+* have no reference there; the ripple, the swing and the overshoot come from the transient and are still given
 set dc_valid = 1
-set nets = ( vs vd d1 d2 d3 sum x1 vk vx g1 g2 c vn y3 y5 v3 q a1 a2 vbp l3 t3 s3 t5 s5 a3 b3 a5 b5 m3 m5 )
+set nets = ( vs vd d1 d2 d3 sum x1 vk g1 g2 c vn y yo q vbp a1 a2 a3 ap ao m1 m2 t1 t2 tc te b3 m3 tp o1 o2 )
 foreach analysis $analyses
   setplot $analysis
   foreach net $nets
@@ -58,17 +81,30 @@ foreach analysis $analyses
     end
   end
 end
+set changes_valid = 1
+foreach analysis $changes
+  setplot $analysis
+  foreach net $nets
+    let highest = vecmax(v(x1.$net))
+    let lowest = vecmin(v(x1.$net))
+    if highest > $ceiling or lowest < -0.2
+      echo "dc: v(x1.$net) lies between $&lowest V and $&highest V in $analysis, more than 0.2 V outside the supplies"
+      set changes_valid = 0
+    end
+  end
+end
 
-* power-up, then a level every 20 us; each window ends 0.5 us before the next step
-tran 20n 80u
+* power-up and the zero window, then the small step at 0, +3 ib and its small step, +ib and its small step, 0,
+* -ib and its small step, -3 ib and its small step; each window ends 0.5 us before the next step
+tran 20n 130u
 meas tran zero_ripple pp i(voutput) from=16u to=20u
-meas tran positive_ripple pp i(voutput) from=36u to=40u
-meas tran return_ripple pp i(voutput) from=56u to=60u
-meas tran negative_ripple pp i(voutput) from=76u to=80u
+meas tran positive_ripple pp i(voutput) from=42u to=46u
+meas tran return_ripple pp i(voutput) from=84u to=88u
+meas tran negative_ripple pp i(voutput) from=120u to=124u
 meas tran zero_level avg i(voutput) from=16u to=20u
-meas tran positive_level avg i(voutput) from=36u to=40u
-meas tran return_level avg i(voutput) from=56u to=60u
-meas tran negative_level avg i(voutput) from=76u to=80u
+meas tran positive_level avg i(voutput) from=42u to=46u
+meas tran return_level avg i(voutput) from=84u to=88u
+meas tran negative_level avg i(voutput) from=120u to=124u
 
 let ripples = vector(4)
 let ripples[0] = zero_ripple
@@ -100,4 +136,75 @@ else
   echo "dc: no level_error_pct, since the dc levels come from a state outside the supplies"
   print ripple_na swing_pct zero_level_ua positive_level_ua negative_level_ua
 end
+
+* small steps: the mean over the microsecond before each, then its extremes and its mean over the last microsecond
+let gates = v(x1.g2) - v(x1.g1)
+meas tran before_zero avg gates from=19u to=20u
+meas tran highest_zero max gates from=20.5u to=26u
+meas tran lowest_zero min gates from=20.5u to=26u
+meas tran settled_zero avg gates from=25u to=26u
+meas tran before_plus_three avg i(voutput) from=45u to=46u
+meas tran highest_plus_three max i(voutput) from=46.5u to=52u
+meas tran lowest_plus_three min i(voutput) from=46.5u to=52u
+meas tran settled_plus_three avg i(voutput) from=51u to=52u
+meas tran before_plus_one avg i(voutput) from=61u to=62u
+meas tran highest_plus_one max i(voutput) from=62.5u to=68u
+meas tran lowest_plus_one min i(voutput) from=62.5u to=68u
+meas tran settled_plus_one avg i(voutput) from=67u to=68u
+meas tran before_minus_one avg i(voutput) from=97u to=98u
+meas tran highest_minus_one max i(voutput) from=98.5u to=104u
+meas tran lowest_minus_one min i(voutput) from=98.5u to=104u
+meas tran settled_minus_one avg i(voutput) from=103u to=104u
+meas tran before_minus_three avg i(voutput) from=123u to=124u
+meas tran highest_minus_three max i(voutput) from=124.5u to=130u
+meas tran lowest_minus_three min i(voutput) from=124.5u to=130u
+meas tran settled_minus_three avg i(voutput) from=129u to=130u
+
+* expected change of each small step
+* the dc change of v(g2) - v(g1) is a few millivolts and that of isq 30 na to 90 na, so each has a floor below
+* which a dead cell, whose dc change is near zero as well, still fails
+let expected_zero = $zero_change
+let expected_plus_three = $plus_three_change
+let expected_plus_one = $plus_one_change
+let expected_minus_one = $minus_one_change
+let expected_minus_three = $minus_three_change
+let floor_zero = 1m
+let floor_plus_three = 10n
+let floor_plus_one = 10n
+let floor_minus_one = 10n
+let floor_minus_three = 10n
+
+* overshoot of each small step in % of its settled change
+* a step that settles to less than half its expected change, or against it, reads 100 %; where the dc analyses
+* are not the cell's, the floor alone is expected, in the direction of the settled change
+if not $changes_valid
+  echo "dc: each small step is held to its floor alone, since the dc changes come from a state outside the supplies"
+end
+let overshoot_pct = 0
+foreach name zero plus_three plus_one minus_one minus_three
+  let change = settled_$name - before_$name
+  if $changes_valid
+    let sense = (expected_$name gt 0) - (expected_$name lt 0)
+    let expected = abs(expected_$name)
+  else
+    let sense = (change gt 0) - (change lt 0)
+    let expected = 0
+  end
+  if expected < floor_$name
+    let expected = floor_$name
+  end
+  let settled = sense * change
+  let reach = (sense gt 0) * (highest_$name - before_$name) + (sense lt 0) * (before_$name - lowest_$name)
+  let overshoot = 100
+  if settled >= expected / 2
+    let overshoot = (reach - settled) / settled * 100
+  end
+  let overshoot_{$name}_pct = overshoot
+  if overshoot > overshoot_pct
+    let overshoot_pct = overshoot
+  end
+end
+
+print overshoot_pct overshoot_zero_pct overshoot_plus_three_pct overshoot_plus_one_pct overshoot_minus_one_pct
+print overshoot_minus_three_pct
 .endc

@@ -30,6 +30,11 @@ set low = $&low
 set supply = $&supply
 set analyses = ( $curplot )
 
+* current from vdd at iin = 0
+* ib and the input source hang from vdd, so vsupply carries the whole draw of the cell and its bias
+let drawn = -i(vsupply) * 1e6
+set drawn = $&drawn
+
 * sweep outward from zero in both directions
 dc iinput 0 $back $backstep
 let error = (i(voutput) - i(vinput) * i(vinput) / (8 * v(scale))) / (9 * v(scale) / 8) * 100
@@ -47,19 +52,21 @@ set positive_odd = $&odd
 set analyses = ( $analyses $curplot )
 
 * residual against supply
-alter vsupply dc = $high
-op
-set upper = $&i(voutput)
+* each end is reached by a dc sweep from the supply, since an operating point solved afresh 20 mV above it fell
+* into a state outside the supplies at fs, -40 C, 1.32 V
+dc vsupply $supply $high 0.02
+let last = i(voutput)[1]
+set upper = $&last
 set analyses = ( $analyses $curplot )
-alter vsupply dc = $low
-op
-set lower = $&i(voutput)
+dc vsupply $supply $low -0.02
+let last = i(voutput)[1]
+set lower = $&last
 set analyses = ( $analyses $curplot )
 
 * refuse a dc state with a named net outside the supplies
 * gmin stepping can end in such a state, since the kit's xhigh_po resistance falls to zero near 210 V across a
 * segment; its figures would not be the cell's
-set nets = ( vs vd d1 d2 d3 sum x1 vk vx g1 g2 c vn y3 y5 v3 q a1 a2 vbp l3 t3 s3 t5 s5 a3 b3 a5 b5 m3 m5 )
+set nets = ( vs vd d1 d2 d3 sum x1 vk g1 g2 c vn y yo q vbp a1 a2 a3 ap ao m1 m2 t1 t2 tc te b3 m3 tp o1 o2 )
 let ceiling = $supply + 0.2
 set ceiling = $&ceiling
 foreach analysis $analyses
@@ -81,5 +88,6 @@ end
 let residual_na = $residual * 1e9
 let residual_slope_na_per_v = ($upper - $lower) / 0.04 * 1e9
 let odd_error_pct = ($positive_odd - $negative_odd) / 2
-print error_pct residual_na residual_slope_na_per_v odd_error_pct
+let supply_ua = $drawn
+print error_pct residual_na residual_slope_na_per_v odd_error_pct supply_ua
 .endc

@@ -13,12 +13,12 @@ class DesignError(Exception):
 KITS = {"sky130A"}
 
 # the specification's devices and the passives, with their ranges in um; pfet_01v8_lvt starts at the
-# specification's 0.35 um, not at the model's 0.15 um
+# specification's 0.35 um, not at the model's 0.15 um, and both lvt devices end where the kit's last bin ends, 20 um
 # the mim capacitor's model has no bins, so its range is the kit's device generator's (magic/sky130A.tcl)
 KINDS = {
     "nfet_03v3_nvt": {"polarity": "n", "l": (0.5, 0.9), "w": (0.42, 100.0), "model": "sky130_fd_pr__nfet_03v3_nvt"},
-    "nfet_01v8_lvt": {"polarity": "n", "l": (0.15, 100.0), "w": (0.42, 100.0), "model": "sky130_fd_pr__nfet_01v8_lvt"},
-    "pfet_01v8_lvt": {"polarity": "p", "l": (0.35, 100.0), "w": (0.42, 100.0), "model": "sky130_fd_pr__pfet_01v8_lvt"},
+    "nfet_01v8_lvt": {"polarity": "n", "l": (0.15, 20.0), "w": (0.42, 100.0), "model": "sky130_fd_pr__nfet_01v8_lvt"},
+    "pfet_01v8_lvt": {"polarity": "p", "l": (0.35, 20.0), "w": (0.42, 100.0), "model": "sky130_fd_pr__pfet_01v8_lvt"},
     "res_xhigh_po_0p35": {"polarity": "r", "l": (0.5, 1000.0), "w": (0.35, 0.35), "model": "sky130_fd_pr__res_xhigh_po_0p35"},
     "cap_mim_m3_1": {"polarity": "c", "l": (2.0, 30.0), "w": (2.0, 30.0), "model": "sky130_fd_pr__cap_mim_m3_1"},
 }
@@ -120,7 +120,7 @@ def parse(text, path=None):
             low, high = KINDS[kind][key]
             value = getattr(device, key)
             if not low - 1e-9 <= value <= high + 1e-9:
-                source = "the specification's" if (kind, key) == ("pfet_01v8_lvt", "l") else "the model's"
+                source = "the specification's" if (kind, key) == ("pfet_01v8_lvt", "l") and value < low else "the model's"
                 raise DesignError(f"{here}: {key} = {value} um is outside {source} range {low} to {high} um")
             if abs(value * 200 - round(value * 200)) > 1e-6:
                 raise DesignError(f"{here}: {key} = {value} um is off the 5 nm grid")

@@ -8,8 +8,9 @@ from pathlib import Path
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 85)
 INPUTS = (-3, 0, 3)
-DEVICES = ("M1", "M2", "M3", "M1C", "M2C", "P1", "P2", "PK1", "PK2", "PM3", "PR4", "PO", "POUT", "PQ", "NQ1", "NQ2", "N3",
-           "NST", "PU1", "PU2", "ND1", "ND2", "PU3", "ND3", "NT3", "NS3", "PU5", "ND5", "NT5", "NS5")
+DEVICES = ("M1", "M2", "M3", "M1C", "M2C", "P1", "P2", "PK1", "PK2", "P3", "P3K", "PR", "PRK", "PO", "POUT", "PQ", "NOS",
+           "NST", "PU1", "PU2", "ND1", "ND2", "PC1", "PC2", "NC1", "NC2", "PUP", "NPR", "PUO", "NOB", "NT1", "NT2", "NTC",
+           "NTE", "NTP", "NO1", "NO2", "NVB")
 MODELS = {"n": "nfet_03v3_nvt", "l": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 
 

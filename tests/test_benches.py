@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -71,9 +72,9 @@ def test_transfer_residual_and_its_slope(tmp_path):
 
 
 @pytest.mark.parametrize("far", [
-    "Vfar l3 vss 1.41",
-    "Vfar l3 vss -0.21",
-    "Bfar m5 vss V = 1.5 * (i(vhold) < -5e-6)",
+    "Vfar tc vss 1.41",
+    "Vfar tc vss -0.21",
+    "Bfar o1 vss V = 1.5 * (i(vhold) < -5e-6)",
     "Bfar vd vss V = 1.5 * (i(vhold) > 5e-6)",
     "Bfar g1 vss V = 1.5 * (v(vdd) > 1.21)",
 ])
@@ -84,7 +85,7 @@ def test_transfer_fails_on_a_named_net_outside_the_supplies(tmp_path, far):
     assert figures == {}
 
 
-@pytest.mark.parametrize("near", ["Vnear l3 vss 1.39", "Vnear l3 vss -0.19"])
+@pytest.mark.parametrize("near", ["Vnear tc vss 1.39", "Vnear tc vss -0.19"])
 def test_transfer_takes_named_nets_just_inside_the_margin(tmp_path, near):
     figures = _transfer(tmp_path, SQUARE, extra=near)
     assert abs(figures["error_pct"]) < 1e-6
@@ -108,13 +109,47 @@ def test_transfer_fails_on_a_broken_cell(tmp_path):
     assert figures == {}
 
 
-STEPS = {"zero": (16e-6, 20e-6), "positive": (36e-6, 40e-6), "return": (56e-6, 60e-6), "negative": (76e-6, 80e-6)}
+def test_transfer_reads_the_supply_current(tmp_path):
+    # ib's 2 ua, 5 ua drawn inside the cell and the residual of 20 na that isq sources
+    figures = _transfer(tmp_path, f"{SQUARE} + 20e-9", extra="Idraw vdd vss 5u")
+    assert figures["supply_ua"] == pytest.approx(7.02, abs=1e-6)
+    assert figures["supply_ua"] < limit("squarer_supply", "max")
+
+
+def test_transfer_supply_just_past_the_limit(tmp_path):
+    drawn = limit("squarer_supply", "max") + 0.01 - 2
+    figures = _transfer(tmp_path, SQUARE, extra=f"Idraw vdd vss {drawn}u")
+    assert figures["supply_ua"] == pytest.approx(11.01, abs=1e-6)
+    assert figures["supply_ua"] > limit("squarer_supply", "max")
+
+
+@pytest.mark.parametrize("draw", ["5u + 2 * abs(i(vhold))", "5u + 300u * abs(v(vdd) - 1.2)"])
+def test_transfer_reads_the_supply_at_zero_input(tmp_path, draw):
+    # the draw grows away from iin = 0 or from the nominal vdd, which the sweeps and the residual's slope reach
+    figures = _transfer(tmp_path, SQUARE, extra=f"Bdraw vdd vss I = {draw}")
+    assert figures["supply_ua"] == pytest.approx(7, abs=1e-6)
+
+
+STEPS = {"zero": (16e-6, 20e-6), "positive": (42e-6, 46e-6), "return": (84e-6, 88e-6), "negative": (120e-6, 124e-6)}
 TARGET = f"({SQUARE} + 20e-9) * 1e6"
 SETTLED = "v(lagged) * 1e-6"
 
+# each small step's time, and the input before and after it
+SMALL = {
+    "zero": (20.5e-6, 0, 0.12e-6),
+    "plus_three": (46.5e-6, 6e-6, 5.88e-6),
+    "plus_one": (62.5e-6, 2e-6, 1.88e-6),
+    "minus_one": (98.5e-6, -2e-6, -1.88e-6),
+    "minus_three": (124.5e-6, -6e-6, -5.88e-6),
+}
+
+# 50 mv/ua between the gates, so that the small step at 0 opens them by 6 mv
+GATES = "5e4 * i(vhold)"
+OPENING = "v(lagged_opening)"
+
 
 def _step(tmp_path, output=SETTLED, lag=1, target=TARGET, **extra):
-    # lag is the stand-in's time constant in microseconds
+    # lag is the stand-in's time constant in microseconds, or the inverse of its natural frequency given a damping
     done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=output, lag=lag, target=target, **extra)
     assert done.returncode == 0, done.stdout + done.stderr
     return figures
@@ -212,6 +247,7 @@ def test_step_fails_a_cell_that_works_at_dc_and_dies_after_power_up(tmp_path):
     assert figures["level_error_pct"] > 99
     assert figures["swing_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["positive_dc_ua"] == figures["negative_dc_ua"] == pytest.approx(2.27, abs=1e-6)
+    assert figures["overshoot_pct"] == 100
 
 
 def test_step_fails_a_cell_stuck_at_its_power_up_value(tmp_path):
@@ -225,28 +261,41 @@ def test_step_fails_a_cell_that_is_dead_at_dc_too(tmp_path):
     figures = _step(tmp_path, output="0", target="0")
     assert figures["level_error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["swing_pct"] < limit("squarer_swing", "min")
+    assert figures["overshoot_pct"] == 100
 
 
 def test_step_fails_on_a_broken_cell(tmp_path):
     done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=SETTLED.replace("lagged", "missing"), lag=1,
                          target=TARGET)
     assert done.returncode != 0 or "level_error_pct" not in figures
+    assert done.returncode != 0 or "overshoot_pct" not in figures
 
 
 @pytest.mark.parametrize("far", [
-    "Vfar l3 vss 1.41",
-    "Vfar l3 vss -0.21",
-    "Bfar m5 vss V = 1.5 * (i(vhold) < -5e-6)",
+    "Vfar tc vss 1.41",
+    "Vfar tc vss -0.21",
+    "Bfar o1 vss V = 1.5 * (i(vhold) < -5e-6)",
     "Bfar vd vss V = -0.5 * (i(vhold) > 5e-6)",
 ])
 def test_step_gives_no_level_error_on_a_named_net_outside_the_supplies(tmp_path, far):
-    figures = _step(tmp_path, far=far)
+    figures = _step(tmp_path, far=far, lag=0.2, gates=GATES)
     assert "level_error_pct" not in figures
     assert figures["swing_pct"] > limit("squarer_swing", "min")
     assert figures["ripple_na"] < limit("squarer_settling", "max")
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=0.01)
 
 
-@pytest.mark.parametrize("near", ["Vnear l3 vss 1.39", "Vnear l3 vss -0.19"])
+def test_step_holds_the_small_steps_to_their_floors_where_only_their_sweep_is_outside_the_supplies(tmp_path):
+    # 3.04 ua is a point of the sweeps of ib / 50 and of no other dc analysis
+    far = "Bfar vd vss V = 1.5 * (abs(i(vhold) - 3.04e-6) < 1e-8)"
+    done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=SETTLED, lag=0.2, target=TARGET, far=far,
+                         gates=GATES)
+    assert re.search(r"^dc: each small step is held to its floor alone", done.stdout, re.M)
+    assert figures["level_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("near", ["Vnear tc vss 1.39", "Vnear tc vss -0.19"])
 def test_step_takes_named_nets_just_inside_the_margin(tmp_path, near):
     figures = _step(tmp_path, far=near)
     assert figures["level_error_pct"] < limit("squarer_levels", "max")
@@ -255,3 +304,126 @@ def test_step_takes_named_nets_just_inside_the_margin(tmp_path, near):
 def test_step_reports_an_error_for_a_net_that_is_missing(tmp_path):
     done, _ = _run(tmp_path, "step.sp", "settling.spice.j2", nets=NETS[:-1], output=SETTLED, lag=1, target=TARGET)
     assert re.search(rf'^Error: RHS "vecmax\(v\(x1\.{NETS[-1]}\)\)" invalid', done.stdout + done.stderr, re.M)
+
+
+def _after(name, start, end):
+    step = SMALL[name][0]
+    return f"(time >= {step + start}) * (time <= {step + end})"
+
+
+def _change(name):
+    # isq's dc change at the step, or that of v(g2) - v(g1) at the step at 0
+    _, before, after = SMALL[name]
+    if name == "zero":
+        return 5e4 * (after - before)
+    return (after * after - before * before) / 16e-6
+
+
+def _overshoots(**shares):
+    # a pulse from 2 us to 3 us after each named step, beyond its settled value by the given share of its change
+    output, opening = SETTLED, OPENING
+    for name, share in shares.items():
+        pulse = f"{share * _change(name)} * {_after(name, 2e-6, 3e-6)}"
+        if name == "zero":
+            opening += f" + {pulse}"
+        else:
+            output += f" + {pulse}"
+    return {"output": output, "gates_output": opening}
+
+
+@pytest.mark.parametrize("damping, overshoot", [(0.5, 16.3), (0.4, 25.4)])
+def test_step_reads_the_overshoot_of_a_second_order_cell(tmp_path, damping, overshoot):
+    # the natural frequency is 0.8 mhz, and gear at 20 ns steps reads about 0.2 points high there
+    assert overshoot == pytest.approx(100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2)), abs=0.05)
+    figures = _step(tmp_path, lag=0.2, damping=damping, gates=GATES)
+    for name in SMALL:
+        assert figures[f"overshoot_{name}_pct"] == pytest.approx(overshoot, abs=1), name
+    assert figures["overshoot_pct"] == pytest.approx(overshoot, abs=1)
+    row = limit("squarer_overshoot", "max")
+    assert (figures["overshoot_pct"] > row) == (overshoot > row)
+    assert figures["ripple_na"] < 1
+    assert figures["level_error_pct"] < 0.05
+
+
+@pytest.mark.parametrize("name", list(SMALL))
+def test_step_overshoot_just_past_the_limit_at_any_step(tmp_path, name):
+    share = (limit("squarer_overshoot", "max") + 0.1) / 100
+    figures = _step(tmp_path, lag=0.2, gates=GATES, **_overshoots(**{name: share}))
+    assert figures[f"overshoot_{name}_pct"] == pytest.approx(20.1, abs=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(20.1, abs=0.02)
+    assert figures["overshoot_pct"] > limit("squarer_overshoot", "max")
+
+
+@pytest.mark.parametrize("first, second", [
+    ("plus_three", "minus_three"),
+    ("minus_three", "plus_three"),
+    ("zero", "plus_one"),
+    ("plus_one", "zero"),
+    ("minus_one", "plus_three"),
+])
+def test_step_takes_the_larger_overshoot_in_either_order(tmp_path, first, second):
+    figures = _step(tmp_path, lag=0.2, gates=GATES, **_overshoots(**{first: 0.12, second: 0.06}))
+    assert figures[f"overshoot_{first}_pct"] == pytest.approx(12, abs=0.02)
+    assert figures[f"overshoot_{second}_pct"] == pytest.approx(6, abs=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(12, abs=0.02)
+
+
+ISQ_STEPS = ["plus_three", "plus_one", "minus_one", "minus_three"]
+
+# the input rounded to whole microamperes, which the small steps do not change
+ROUNDED = "floor(i(vhold) * 1e6 + 0.5) * 1e-6"
+
+
+@pytest.mark.parametrize("names, values", [
+    pytest.param(ISQ_STEPS, {"output": f"v(powered) > 0.5 ? ({ROUNDED}) ** 2 / 16e-6 : {SETTLED}"},
+                 id="isq holds through the small steps"),
+    pytest.param(ISQ_STEPS, {"output": "0", "target": "0"}, id="isq dead at dc too"),
+    pytest.param(["zero"], {"gates_output": f"v(powered) > 0.5 ? 0 : {OPENING}"},
+                 id="gates hold through the small step"),
+    pytest.param(["zero"], {"gates": "0"}, id="gates dead at dc too"),
+    pytest.param(["zero"], {"gates_output": f"v(powered) > 0.5 ? -{OPENING} : {OPENING}"},
+                 id="gates against their dc change"),
+])
+def test_step_fails_a_step_that_does_not_move(tmp_path, names, values):
+    figures = _step(tmp_path, **({"lag": 0.2, "gates": GATES} | values))
+    for name in SMALL:
+        assert figures[f"overshoot_{name}_pct"] == (100 if name in names else pytest.approx(0, abs=0.01)), name
+    assert figures["overshoot_pct"] == 100
+
+
+@pytest.mark.parametrize("name, kept, overshoot", [
+    ("plus_one", 0.45, 100),
+    ("plus_one", 0.55, 0),
+    ("zero", 0.45, 100),
+    ("zero", 0.55, 0),
+])
+def test_step_reads_a_step_short_of_half_its_dc_change_as_100_pct(tmp_path, name, kept, overshoot):
+    # the stand-in gives back the rest of the change at the step, and then settles by lag onto the kept share
+    pulse = f"{(kept - 1) * _change(name)} * {_after(name, 0, 6e-6)}"
+    values = {"gates_output": f"{OPENING} + {pulse}"} if name == "zero" else {"output": f"{SETTLED} + {pulse}"}
+    figures = _step(tmp_path, lag=0.2, gates=GATES, **values)
+    assert figures[f"overshoot_{name}_pct"] == pytest.approx(overshoot, abs=0.01)
+
+
+@pytest.mark.parametrize("scale, dead", [(0.1, ["plus_one", "minus_one"]), (0.2, [])])
+def test_step_holds_isq_to_its_floor(tmp_path, scale, dead):
+    # unscaled, the small steps at +/-ib move isq by 29.1 na and those at +/-3 ib by 89.1 na, at dc and in the
+    # transient alike
+    figures = _step(tmp_path, lag=0.2, gates=GATES, target=f"{scale} * {TARGET}")
+    for name in ISQ_STEPS:
+        assert figures[f"overshoot_{name}_pct"] == (100 if name in dead else pytest.approx(0, abs=0.01)), name
+
+
+@pytest.mark.parametrize("gain, dead", [(3e3, True), (5e3, False)])
+def test_step_holds_the_gates_to_their_floor(tmp_path, gain, dead):
+    # the small step at 0 opens the gates by 0.36 mv or 0.6 mv, at dc and in the transient alike
+    figures = _step(tmp_path, lag=0.2, gates=f"{gain} * i(vhold)")
+    assert figures["overshoot_zero_pct"] == (100 if dead else pytest.approx(0, abs=0.01))
+
+
+@pytest.mark.parametrize("net", ["g1", "g2"])
+def test_step_fails_without_a_gate_net(tmp_path, net):
+    done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", nets=[name for name in NETS if name != net],
+                         output=SETTLED, lag=0.2, target=TARGET)
+    assert re.search(r'^Error: RHS "v\(x1\.g2\) - v\(x1\.g1\)" invalid', done.stdout + done.stderr, re.M)
+    assert figures["overshoot_pct"] > limit("squarer_overshoot", "max")

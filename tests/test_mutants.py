@@ -14,9 +14,15 @@ KILLED_BY = {
     "loop_sense_swapped": "tests/test_loop.py",
     "loop_phase_from_plus_180": "tests/test_loop.py",
     "loop_no_finer_sweep": "tests/test_loop.py",
+    "loop_transpose_dropped": "tests/test_loop.py",
+    "loop_encirclements_from_first_locus": "tests/test_loop.py",
+    "loop_sending_side_ignored": "tests/test_loop.py",
     "step_window_on_edge": "tests/test_benches.py",
     "step_window_on_edge_level": "tests/test_benches.py",
     "step_level_check_removed": "tests/test_benches.py",
+    "step_overshoot_settled_before_step": "tests/test_benches.py",
+    "step_overshoot_window_before_step": "tests/test_benches.py",
+    "transfer_supply_at_the_last_operating_point": "tests/test_benches.py",
 }
 
 
@@ -29,7 +35,7 @@ def test_mutant_is_killed(tmp_path, mutant):
     if shutil.which("patch") is None:
         pytest.fail("patch is not installed")
     copy = tmp_path / "copy"
-    for part in ("laidgauss", "benches", "tests", "signoff"):
+    for part in ("laidgauss", "benches", "tests", "signoff", "design", "templates"):
         shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", copy)
     applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", MUTANTS / f"{mutant}.patch"],

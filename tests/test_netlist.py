@@ -64,7 +64,9 @@ def test_no_multiplier_and_no_ideal_element():
     ('[devices.M1]\nkind = "nfet_03v3_nvt"\n', '[devices.M1]\nkind = "nfet_unknown"\n', "not one of the specification's transistors"),
     ('[devices.M1]\nkind = "nfet_03v3_nvt"\n', '[devices.M1]\nkind = "nokit_device"\n', "is none of"),
     ('[devices.M1]\nkind = "nfet_03v3_nvt"\n', '[devices.M1]\nkind = "nfet_01v8"\n', "nfet_01v8 is not one of the specification's transistors"),
-    ('[devices.PK1]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.5\n', '[devices.PK1]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.34\n', "l = 0.34 um is outside the specification's range 0.35"),
+    ('[devices.PKR]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.5\n', '[devices.PKR]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.34\n', "l = 0.34 um is outside the specification's range 0.35"),
+    ('[devices.NB]\nkind = "nfet_01v8_lvt"\nw = 1\nl = 8\n', '[devices.NB]\nkind = "nfet_01v8_lvt"\nw = 1\nl = 20.05\n', "l = 20.05 um is outside the model's range 0.15 to 20.0"),
+    ('[devices.PB]\nkind = "pfet_01v8_lvt"\nw = 1\nl = 4\n', '[devices.PB]\nkind = "pfet_01v8_lvt"\nw = 1\nl = 20.05\n', "l = 20.05 um is outside the model's range 0.35 to 20.0"),
     ('[devices.M1]\n', '[devices.M1\n', "not readable TOML"),
 ])
 def test_missing_or_garbled_size_fails(old, new, says):
@@ -161,10 +163,18 @@ def test_capacitor_outside_the_generator_range_is_refused():
 
 def test_shortest_pfet_of_the_specification_is_accepted():
     text = _squarer_text()
-    old = '[devices.PK1]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.5\n'
+    old = '[devices.PKR]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.5\n'
     assert old in text
-    design = design_file.parse(text.replace(old, '[devices.PK1]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.35\n', 1))
-    assert design.devices["PK1"].l == 0.35
+    design = design_file.parse(text.replace(old, '[devices.PKR]\nkind = "pfet_01v8_lvt"\nw = 8\nl = 0.35\n', 1))
+    assert design.devices["PKR"].l == 0.35
+
+
+@pytest.mark.parametrize("name, kind", [("NB", "nfet_01v8_lvt"), ("PB", "pfet_01v8_lvt")])
+def test_longest_lvt_device_of_the_kit_is_accepted(name, kind):
+    text = _squarer_text()
+    old = re.search(rf'\[devices\.{name}\]\nkind = "{kind}"\nw = 1\nl = \S+\n', text)[0]
+    design = design_file.parse(text.replace(old, f'[devices.{name}]\nkind = "{kind}"\nw = 1\nl = 20\n', 1))
+    assert design.devices[name].l == 20
 
 
 def test_every_transistor_of_the_design_is_a_specification_device():

@@ -1,5 +1,8 @@
 [[loop]]
 name = "buffer"
-net = "y"
-terminal = "gate"
 holds = "f, through the transconductor and the resonance"
+
+[[loop.wire]]
+net = "y"
+side = "receiving"
+devices = [{ kind = "nfet_01v8_lvt", moves = "gate" }]

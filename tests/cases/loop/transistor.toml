@@ -1,6 +1,8 @@
 [[loop]]
 name = "diode"
-net = "diode"
-terminal = "gate"
-kind = "nfet_01v8_lvt"
 holds = "the drain, through the device's own transconductance"
+
+[[loop.wire]]
+net = "diode"
+side = "receiving"
+devices = [{ kind = "nfet_01v8_lvt", moves = "gate", drain = "diode" }]
