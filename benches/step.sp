@@ -36,34 +36,50 @@ set stop = $&stop
 set step = $&step
 set back = $&back
 set backstep = $&backstep
-let fine = v(scale) / 50
-let backfine = -fine
-set fine = $&fine
-set backfine = $&backfine
+let offset = 0.06 * v(scale)
+let start = -offset
+let end = stop - offset
+let backstart = offset
+let backend = back + offset
+set start = $&start
+set end = $&end
+set backstart = $&backstart
+set backend = $&backend
+let gates = v(x1.g2) - v(x1.g1)
+set zero_gates = $&gates
 dc iinput 0 $stop $step
 let last = i(voutput)[length(i(voutput)) - 1]
 set positive_dc = $&last
+let level = i(voutput)[2]
+set plus_one_dc = $&level
 set analyses = ( $analyses $curplot )
 dc iinput 0 $back $backstep
 let last = i(voutput)[length(i(voutput)) - 1]
 set negative_dc = $&last
+let level = i(voutput)[2]
+set minus_one_dc = $&level
 set analyses = ( $analyses $curplot )
 
-* dc changes of the small steps, on sweeps of ib / 50 from iin = 0, where 0.06 ib is three points
-dc iinput 0 $stop $fine
-let gates = v(x1.g2) - v(x1.g1)
-let change = gates[3] - gates[0]
-set zero_change = $&change
-let change = i(voutput)[147] - i(voutput)[150]
+* dc changes of the small steps, on the same sweeps of ib / 2 moved by 0.06 ib toward zero, so that they pass
+* through the point that each small step reaches
+* a sweep of ib / 50 held these points too, but with ib open every dc point fails gmin and source stepping and
+* takes a pseudo-transient, and its 300 points took eight minutes a run
+dc iinput $start $end $step
+let last = i(voutput)[length(i(voutput)) - 1]
+let change = last - $positive_dc
 set plus_three_change = $&change
-let change = i(voutput)[47] - i(voutput)[50]
+let change = i(voutput)[2] - $plus_one_dc
 set plus_one_change = $&change
 set changes = ( $curplot )
-dc iinput 0 $back $backfine
-let change = i(voutput)[47] - i(voutput)[50]
-set minus_one_change = $&change
-let change = i(voutput)[147] - i(voutput)[150]
+dc iinput $backstart $backend $backstep
+let gates = v(x1.g2) - v(x1.g1)
+let change = gates[0] - $zero_gates
+set zero_change = $&change
+let last = i(voutput)[length(i(voutput)) - 1]
+let change = last - $negative_dc
 set minus_three_change = $&change
+let change = i(voutput)[2] - $minus_one_dc
+set minus_one_change = $&change
 set changes = ( $changes $curplot )
 
 * a dc state with a named net outside the supplies is not the cell's, so the levels or the small steps' changes

@@ -286,8 +286,8 @@ def test_step_gives_no_level_error_on_a_named_net_outside_the_supplies(tmp_path,
 
 
 def test_step_holds_the_small_steps_to_their_floors_where_only_their_sweep_is_outside_the_supplies(tmp_path):
-    # 3.04 ua is a point of the sweeps of ib / 50 and of no other dc analysis
-    far = "Bfar vd vss V = 1.5 * (abs(i(vhold) - 3.04e-6) < 1e-8)"
+    # 2.88 ua is a point of the sweeps moved by 0.06 ib and of no other dc analysis
+    far = "Bfar vd vss V = 1.5 * (abs(i(vhold) - 2.88e-6) < 1e-8)"
     done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=SETTLED, lag=0.2, target=TARGET, far=far,
                          gates=GATES)
     assert re.search(r"^dc: each small step is held to its floor alone", done.stdout, re.M)

@@ -30,6 +30,6 @@ The project also needs `signoff`, the machine's sign-off command. It runs the ki
 |---|---|
 | `python3 -m laidgauss netlist design/squarer.toml` | renders `templates/squarer.spice.j2` into `build/cells/squarer.spice` |
 | `python3 -m laidgauss draw design/squarer.toml` | draws `build/gds/squarer.gds` from the design file and the rendered netlist, then checks its guard ring and dummies |
-| `python3 -m laidgauss.loop benches/loop.sp benches/loop.toml --cell squarer --named common` | the loop-gain bench, which signoff runs as a command at each corner |
+| `python3 -m laidgauss.loop benches/loop.sp benches/loop.toml --cell squarer --named output` | the loop-gain bench, which signoff runs as a command at each corner |
 
 A command that meets a missing or garbled size, an unknown kit or a damaged layout prints the reason and exits with status 1.
