@@ -3,6 +3,7 @@ CELLS := squarer
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+SIMULATED := $(CELLS:%=build/simulated/%.spice)
 SOURCES := $(wildcard laidgauss/*.py laidgauss/layout/*.py)
 
 all: signoff
@@ -21,7 +22,14 @@ layouts layout: $(LAYOUTS)
 build/gds/%.gds: design/%.toml build/cells/%.spice $(SOURCES) build/deps.stamp
 	$(PYTHON) -m laidgauss draw $<
 
-signoff: $(NETLISTS) $(LAYOUTS)
+simulated: $(SIMULATED)
+
+# the kit's extraction less the dummies, whose four terminals share one net, so that the benches skip them
+build/simulated/%.spice: build/gds/%.gds build/cells/%.spice $(SOURCES)
+	signoff extract signoff/gauss.toml $* -D simulated=
+	$(PYTHON) -m laidgauss strip build/extracted/$*.spice -o $@
+
+signoff: $(NETLISTS) $(LAYOUTS) $(SIMULATED)
 	signoff run signoff/gauss.toml
 
 test: build/deps.stamp
@@ -30,4 +38,4 @@ test: build/deps.stamp
 clean:
 	rm -rf build spec
 
-.PHONY: all netlists layouts layout signoff test clean
+.PHONY: all netlists layouts layout simulated signoff test clean

@@ -14,6 +14,11 @@ X1 vdd vss iin ib isq squarer
 
 .include squarer_nodesets.spice
 
+* 1 Tohm from every node to ground gives a node that the cell leaves floating a dc path; without it the transfer
+* bench found a state outside the supplies at sf, 27 C, 1.32 V, and the step run of a cell without bias took 60 s
+* in place of 35 s
+.option rshunt=1e12
+
 * integrate with gear, since under trap the current through voutput alternates at every time step while every
 * node is steady, and that reads as ripple
 .option method=gear

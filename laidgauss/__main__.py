@@ -33,6 +33,17 @@ def _draw(arguments):
     print(f"layout: {output}")
 
 
+def _strip(arguments):
+    source = Path(arguments.netlist)
+    if not source.is_file():
+        raise design_file.DesignError(f"netlist {source} does not exist")
+    text, dropped = netlist.strip_inert(source.read_text())
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"strip: {output}, without {dropped} transistors whose terminals share one net")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="laidgauss")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -46,6 +57,10 @@ def main(argv=None):
     command.add_argument("--netlist")
     command.add_argument("-o", "--output")
     command.set_defaults(run=_draw)
+    command = commands.add_parser("strip", help="copy a netlist without the transistors whose terminals share one net")
+    command.add_argument("netlist")
+    command.add_argument("-o", "--output", required=True)
+    command.set_defaults(run=_strip)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -6,6 +6,8 @@ import jinja2
 
 from .design import DesignError
 
+TRANSISTOR = re.compile(r"(?i)^sky130_fd_pr__[np]fet_\w+$")
+
 
 @dataclass
 class Instance:
@@ -128,6 +130,35 @@ def parse(text):
     if current is not None:
         raise DesignError(f"subcircuit {current.name} is not closed")
     return cells
+
+
+def strip_inert(text):
+    """The netlist without the transistors whose four terminals share one net, such as the dummies at the ends of
+    each array, and how many it dropped; continuation lines come out joined."""
+    lines, dropped, cells = [], 0, 0
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise DesignError("netlist begins with a continuation line")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cells += 1
+        plain = [word for word in words[1:] if "=" not in word]
+        if words and words[0][0] in "xX" and plain and TRANSISTOR.match(plain[-1]):
+            if len(plain) != 5:
+                raise DesignError(f"transistor {words[0]} has {len(plain) - 1} terminals, not 4: {line}")
+            if len({net.lower() for net in plain[:4]}) == 1:
+                dropped += 1
+                continue
+        kept.append(line)
+    if not cells:
+        raise DesignError("netlist holds no subcircuit")
+    return "\n".join(kept) + "\n", dropped
 
 
 @dataclass

@@ -44,10 +44,11 @@ def _transfer(tmp_path, square, **values):
 
 
 def test_transfer_reads_zero_for_an_exact_square(tmp_path):
+    # the deck's 1 Tohm shunts carry about a picoampere, 3e-5 % of the stand-in's output
     figures = _transfer(tmp_path, SQUARE)
-    assert abs(figures["error_pct"]) < 1e-6
-    assert abs(figures["residual_na"]) < 1e-6
-    assert abs(figures["odd_error_pct"]) < 1e-6
+    assert abs(figures["error_pct"]) < 1e-4
+    assert abs(figures["residual_na"]) < 1e-2
+    assert abs(figures["odd_error_pct"]) < 1e-4
 
 
 def test_transfer_just_past_thelimit(tmp_path):
@@ -88,7 +89,7 @@ def test_transfer_fails_on_a_named_net_outside_the_supplies(tmp_path, far):
 @pytest.mark.parametrize("near", ["Vnear tc vss 1.39", "Vnear tc vss -0.19"])
 def test_transfer_takes_named_nets_just_inside_the_margin(tmp_path, near):
     figures = _transfer(tmp_path, SQUARE, extra=near)
-    assert abs(figures["error_pct"]) < 1e-6
+    assert abs(figures["error_pct"]) < 1e-4
 
 
 def test_transfer_reports_an_error_for_a_net_that_is_missing(tmp_path):
@@ -166,7 +167,7 @@ def test_step_reads_a_settled_cell_as_flat_and_level(tmp_path):
     assert figures["level_error_pct"] == pytest.approx(0, abs=1e-3)
     assert figures["swing_pct"] == pytest.approx(100, abs=1e-3)
     assert figures["zero_level_ua"] == pytest.approx(0.02, abs=1e-6)
-    assert figures["positive_level_ua"] == pytest.approx(2.27, abs=1e-6)
+    assert figures["positive_level_ua"] == pytest.approx(2.27, abs=1e-5)
 
 
 def test_step_fails_a_cell_that_settles_too_slowly(tmp_path):
@@ -265,10 +266,11 @@ def test_step_fails_a_cell_that_is_dead_at_dc_too(tmp_path):
 
 
 def test_step_fails_on_a_broken_cell(tmp_path):
+    # the deck's shunts give the unconnected node a dc path, so the cell reads as dead instead of failing the run
     done, figures = _run(tmp_path, "step.sp", "settling.spice.j2", output=SETTLED.replace("lagged", "missing"), lag=1,
                          target=TARGET)
-    assert done.returncode != 0 or "level_error_pct" not in figures
-    assert done.returncode != 0 or "overshoot_pct" not in figures
+    assert done.returncode != 0 or figures["swing_pct"] < limit("squarer_swing", "min")
+    assert done.returncode != 0 or figures["overshoot_pct"] > limit("squarer_overshoot", "max")
 
 
 @pytest.mark.parametrize("far", [

@@ -182,3 +182,49 @@ def test_every_transistor_of_the_design_is_a_specification_device():
     kinds = {device.kind for device in design.devices.values() if device.polarity in "np"}
     assert kinds <= {"nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"}
     assert all(device.l >= 0.35 for device in design.devices.values() if device.kind == "pfet_01v8_lvt")
+
+
+EXTRACTED = """* cell, extracted
+.subckt cell vdd vss a b
+X0 a b vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.1 w=1 l=1
+X1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.1 w=1 l=4
+X2 VDD vdd vdd Vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+X3 vss vss vss a sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+X4 a vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+X5 a a sky130_fd_pr__res_xhigh_po_0p35 l=40
+X6 vss
++ vss vss vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9
+C0 a vss 1e-15
+C1 vss vss 2e-15
+.ends
+"""
+
+
+def test_strip_drops_only_transistors_whose_terminals_share_one_net():
+    text, dropped = netlist.strip_inert(EXTRACTED)
+    assert dropped == 3
+    names = [line.split()[0] for line in text.splitlines() if line and line[0] in "XC"]
+    assert names == ["X0", "X3", "X4", "X5", "C0", "C1"]
+
+
+def test_strip_refuses_a_transistor_without_four_terminals():
+    with pytest.raises(design_file.DesignError, match="X7 has 3 terminals"):
+        netlist.strip_inert(EXTRACTED.replace(".ends", "X7 a b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends"))
+
+
+def test_strip_refuses_a_file_without_a_subcircuit():
+    with pytest.raises(design_file.DesignError, match="no subcircuit"):
+        netlist.strip_inert("X1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n")
+
+
+def test_strip_command_fails_on_a_missing_netlist(tmp_path, capsys):
+    assert command.main(["strip", str(tmp_path / "none.spice"), "-o", str(tmp_path / "out.spice")]) == 1
+    assert "does not exist" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_strip_command_writes_the_netlist(tmp_path, capsys):
+    (tmp_path / "cell.spice").write_text(EXTRACTED)
+    assert command.main(["strip", str(tmp_path / "cell.spice"), "-o", str(tmp_path / "out" / "cell.spice")]) == 0
+    assert "without 3 transistors" in capsys.readouterr().out
+    assert "X1 " not in (tmp_path / "out" / "cell.spice").read_text()
