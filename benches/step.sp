@@ -117,7 +117,7 @@ end
 
 * power-up and the zero window, then the small step at 0, +3 ib and its small step, +ib and its small step, 0,
 * -ib and its small step, -3 ib and its small step; each window ends 0.5 us before the next step
-tran 20n 130u
+tran 30n 130u
 meas tran zero_ripple pp i(voutput) from=16u to=20u
 meas tran positive_ripple pp i(voutput) from=42u to=46u
 meas tran return_ripple pp i(voutput) from=84u to=88u

@@ -335,7 +335,7 @@ def _overshoots(**shares):
 
 @pytest.mark.parametrize("damping, overshoot", [(0.5, 16.3), (0.4, 25.4)])
 def test_step_reads_the_overshoot_of_a_second_order_cell(tmp_path, damping, overshoot):
-    # the natural frequency is 0.8 mhz, and gear at 20 ns steps reads about 0.2 points high there
+    # the natural frequency is 0.8 mhz, and gear at 30 ns steps reads about 0.4 points high there
     assert overshoot == pytest.approx(100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2)), abs=0.05)
     figures = _step(tmp_path, lag=0.2, damping=damping, gates=GATES)
     for name in SMALL:

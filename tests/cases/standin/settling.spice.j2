@@ -42,7 +42,7 @@ Ikick vss tank dc 6.3m pwl(0 6.3m 1n 0)
 {% if edge is defined %}
 
 * capacitor onto a ramp
-* the ramp is 0.5 v over 0.21 us from 10.0037 us, so that neither corner falls on a time step of 20 ns
+* the ramp is 0.5 v over 0.21 us from 10.0037 us, so that neither corner falls on a time step of 30 ns
 Cedge isq edge {{ edge }}
 Bedge edge vss V = 0.5 * min(max((time - 10.0037u) / 0.21u, 0), 1)
 {% endif %}
