@@ -4,12 +4,12 @@ laidgauss sizes, draws and signs off a two-quadrant current-mode Gaussian functi
 
 ## Use
 
-    make         # netlists, layouts and `signoff run signoff/gauss.toml`
+    make         # netlists, layouts, the simulated netlist and `signoff run signoff/gauss.toml`
     make test    # the tool's own tests
 
 Both commands install the Python packages that the tool imports (numpy, scipy, jinja2, gdstk, pytest) on first use. The tool needs Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`.
 
-The project also needs `signoff`, the machine's sign-off command. It runs the kit's DRC, LVS, Magic extraction and every bench of `signoff/gauss.toml` on the extracted netlists at each corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+The project also needs `signoff`, the machine's sign-off command. It runs the kit's DRC, LVS, Magic extraction and every bench of `signoff/gauss.toml` at each corner of the specification, on Magic's extraction less the dummy devices, which `make simulated` writes to `build/simulated/` and signoff matches against the schematic. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -30,6 +30,7 @@ The project also needs `signoff`, the machine's sign-off command. It runs the ki
 |---|---|
 | `python3 -m laidgauss netlist design/squarer.toml` | renders `templates/squarer.spice.j2` into `build/cells/squarer.spice` |
 | `python3 -m laidgauss draw design/squarer.toml` | draws `build/gds/squarer.gds` from the design file and the rendered netlist, then checks its guard ring and dummies |
+| `python3 -m laidgauss strip build/extracted/squarer.spice -o build/simulated/squarer.spice` | copies the extracted netlist without the transistors whose four terminals share one net |
 | `python3 -m laidgauss.loop benches/loop.sp benches/loop.toml --cell squarer --named output` | the loop-gain bench, which signoff runs as a command at each corner |
 
 A command that meets a missing or garbled size, an unknown kit or a damaged layout prints the reason and exits with status 1.
