@@ -18,7 +18,10 @@ X1 vdd vss iin ib isq squarer
 .option rshunt=1e12
 
 * operating points, reached from iin = 0 as the transfer bench reaches them
+* only this stage steps the sources alone, as the transfer bench's first route does; the injection runs start from
+* the saved points
 .control
+option gminsteps=0 noopiter
 op
 wrnodev operating_zero.txt
 let stop = 3 * v(scale)

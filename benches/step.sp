@@ -19,6 +19,11 @@ X1 vdd vss iin ib isq squarer
 * in place of 35 s
 .option rshunt=1e12
 
+* the operating point and the dc sweeps are reached by source stepping alone, as at power-up and as in the transfer
+* bench's first route, since direct iteration from the nodesets put vs at -4.1 V in the dc sweeps on the schematic at
+* fs, -40 C, 1.08 V
+.option gminsteps=0 noopiter
+
 * integrate with gear, since under trap the current through voutput alternates at every time step while every
 * node is steady, and that reads as ripple
 .option method=gear

@@ -40,7 +40,7 @@ Findings of the architecture review
        differential and drain common-mode loops hold both drains at the reference
        ``vd``. The odd part of the error at 2 I_B lies between 0.26 % and 0.57 %, from the
        cascodes PK1 and PK2. The squarer error is 3.71 % at ss, -40 C, 1.08 V and
-       2.24 % at ff, 85 C, 1.32 V, 7.56 % at worst at ss, 85 C, 1.08 V, and met at all
+       2.33 % at ff, 85 C, 1.32 V, 7.62 % at worst at ss, 85 C, 1.08 V, and met at all
        63 points. The solver's headroom report is a later part.
      - Bench ``transfer`` (``error_pct``, ``odd_error_pct``) at every point. The
        headroom report belongs to the solver, pending as ``laidgauss:solver``.

@@ -272,11 +272,14 @@ Benches
 -------
 
 Three benches of ``signoff/gauss.toml`` measure the squarer on its extracted netlist,
-less its dummies (Simulation settings), at the seven corners, at -40 C, 27 C and 85 C and at 1.08 V, 1.2 V and 1.32 V. Each finds
-its operating point at ``iin = 0`` from the nodesets of ``benches/squarer_nodesets.spice``
-and reaches ``+3 ib`` and ``-3 ib`` from there in steps of ``ib / 2``, as a dc sweep. The
-cell has more than one dc state, so all three benches reach each input the same way.
-The nodesets put every named net near its level at tt, 27 C.
+less its dummies (Simulation settings), at the seven corners, at -40 C, 27 C and 85 C
+and at 1.08 V, 1.2 V and 1.32 V. Each finds its operating point at ``iin = 0`` by
+source stepping (Simulation settings) and reaches ``+3 ib`` and ``-3 ib`` from there
+as a dc sweep, the transfer bench in steps of ``ib / 10`` and the others in steps of
+``ib / 2``. The cell has more than one dc state, so all three benches reach each input
+the same way. The nodesets of ``benches/squarer_nodesets.spice``
+put every named net near its level at tt, 27 C as each run's first guess. On the
+schematic at tt, 27 C, 1.08 V the transfer bench reached the same state without them.
 
 Transfer
 ~~~~~~~~
@@ -290,7 +293,10 @@ The bench's bias and input sources hang from the vdd node, so the current of the
 source at the first operating point is the whole draw of the cell, ``ib`` included.
 The two ends of the residual's slope are reached by dc sweeps of the supply from its
 operating point, since an operating point solved afresh 20 mV above the supply fell into
-a state outside the supplies at fs, -40 C, 1.32 V.
+a state outside the supplies at fs, -40 C, 1.32 V. The input sweep steps by ``ib / 10``
+so that each point converges from the one before. With M1 drawn twice as wide, a step of
+``ib / 2`` at ss, 85 C, 1.32 V did not converge, and the fresh solve that ngspice falls
+back on put ``t1`` at 143 V.
 
 Step
 ~~~~
@@ -585,11 +591,12 @@ through two separate mirrors. The differential loop runs on two paths everywhere
 outside its driver, and at ``+/-3 ib`` its differential drive also moves the drains'
 common mode, so its two drive wires are broken together.
 
-The operating points are found without the cuts because the cuts' extra sources change
-the order in which ngspice factors the matrix, and with it where gmin stepping lands. A
-point that still holds a node more than 0.2 V outside the supplies fails the bench, with
-the node's name, instead of being measured. The figure ``unity_gain_hz`` is that of the
-output loop at ``iin = 0``.
+The operating points are found without the cuts, by source stepping as in the transfer
+bench, and the injection runs start from them. The cuts' extra sources change the order
+in which ngspice factors the matrix, and on the cut netlist gmin stepping had reached
+states far outside the supplies at -40 C, 1.32 V. A point that still holds a node more
+than 0.2 V outside the supplies fails the bench, with the node's name, instead of being
+measured. The figure ``unity_gain_hz`` is that of the output loop at ``iin = 0``.
 
 A loop whose signal runs on two parallel wires cannot be judged by cutting one of them
 with the other closed. The cut then reads ``(L/2) / (1 + L/2)`` (the design review,
@@ -648,47 +655,67 @@ sf, 27 C, 1.32 V, and the step run of a cell without bias took 60 s against 35 s
 the other 62 points of the transfer bench the shunts and the dropped dummies together
 moved the squarer error by at most 0.026 percentage points, the residual by at most
 0.61 nA and the supply by at most 2.3 nA, between the transfer runs of two CI runs of
-this design before and after the change. On the schematic they send the operating point at fs,
--40 C, 1.08 V into a state with ``vs`` at -4.1 V (Schematic at 1.08 V).
+this design before and after the change.
+
+The benches reach their operating points and dc sweeps by source stepping alone
+(``.option gminsteps=0 noopiter``), which raises the supply and the bias from zero as at
+power-up. ngspice's own route, direct iteration from the nodesets and then gmin
+stepping, put ``vs`` at -4.1 V on the schematic at fs, -40 C, 1.08 V. With M1 drawn
+twice as wide it put ``d1`` at 2.37 V on the extracted netlist at tt, -40 C, 1.32 V, so
+that the fault m1_w_doubled went unmeasured at four points and was not caught. Source
+stepping is not always right either, and with M1 drawn twice as wide it put ``t1`` at
+143 V at ss, 85 C, 1.32 V. The transfer bench therefore has two routes. The first steps
+the sources alone. Where a named net of any of its analyses lies more than 0.2 V outside
+the supplies, the bench prints the net after ``route 1:``, resets the circuit and solves
+everything again by ngspice's own route. Only when both routes fail does it print an
+error and stop. In the spec run of this design on 2026-12-25 the first route held at
+all 63 points, and with M1 drawn twice as wide at 62 of them. The step bench keeps
+source stepping alone, and the loop bench uses it in its operating-point stage only,
+since its injection runs start from the saved points.
+
+Between the spec check of the CI run of this design before source stepping and the
+transfer bench's finer steps (Benches, Transfer), and a spec run after them, no ripple
+moved by more than 0.04 nA, no level by more than 0.003 percentage points and no
+overshoot by more than 0.015 points, and the loop figures did not move. The squarer
+error rose by up to 0.096 points, at ss_rc_low, 27 C, 1.32 V, since the finer sweep also
+reads the points between the old ones, and its worst rose from 7.56 % to 7.62 % at ss,
+85 C, 1.08 V.
 
 Schematic at 1.08 V
 -------------------
 
 The schematic was judged before the layout was redrawn. The table comes from
 ``signoff sim signoff/gauss.toml transfer step loop --schematic --at vdd=1.08
---corner tt,ss,ff,sf,fs -j 6`` on 2026-12-25, at the five processes and three
-temperatures at 1.08 V, with the benches as they are now. No point that was measured
-encircles the origin.
+--corner tt,ss,ff,sf,fs -j 2`` on 2026-12-25, at the five processes and three
+temperatures at 1.08 V, and its error and supply columns from a rerun of the transfer
+bench alone once its input sweep had the finer steps of Benches, Transfer. The benches
+were then as they are now. No point encircles the origin.
 
 =========  =======  =========  =========  =======  =======  ===========  =========  =======
 point      error %  supply uA  ripple nA  level %  swing %  overshoot %  phase deg  gain dB
 =========  =======  =========  =========  =======  =======  ===========  =========  =======
-tt -40 C   1.94     10.19      2.4        0.10     96.7     263          60.7       14.8
-tt 27 C    3.11     10.52      2.7        0.05     95.5     245          65.9       18.3
-tt 85 C    5.25     10.57      6.4        0.14     93.4     207          68.5       19.2
-ss -40 C   3.71     10.08      11.1       0.42     95.4     276          58.3       14.7
-ss 27 C    4.75     10.46      7.5        0.10     94.1     232          63.8       18.1
-ss 85 C    7.55     10.51      15.4       0.14     91.3     160          66.5       18.9
-ff -40 C   1.70     10.30      0.2        0.02     97.9     250          62.1       14.9
-ff 27 C    1.70     10.58      1.1        0.02     96.7     245          68.0       18.3
-ff 85 C    3.43     10.65      2.3        0.03     94.9     235          78.6       19.5
-sf -40 C   2.81     10.21      12.5       0.47     96.3     279          59.7       14.9
-sf 27 C    2.63     10.49      2.6        0.14     95.9     242          65.6       18.4
-sf 85 C    4.67     10.54      7.9        0.16     93.8     203          66.3       20.1
-fs -40 C   --       --         0.9        --       96.4     268          --         --
-fs 27 C    3.71     10.55      2.8        0.01     95.0     249          67.1       17.3
-fs 85 C    5.74     10.67      5.5        0.30     92.8     202          85.6       18.2
+tt -40 C   2.03     10.19      2.4        0.10     96.7     271          60.7       14.8
+tt 27 C    3.19     10.52      2.7        0.05     95.5     250          65.9       18.3
+tt 85 C    5.32     10.57      6.4        0.14     93.4     210          68.5       19.2
+ss -40 C   3.71     10.08      11.1       0.42     95.4     282          58.3       14.7
+ss 27 C    4.84     10.46      7.5        0.10     94.1     237          63.8       18.1
+ss 85 C    7.62     10.51      15.2       0.15     91.3     162          66.5       18.9
+ff -40 C   1.70     10.30      0.2        0.02     97.9     258          62.1       14.9
+ff 27 C    1.79     10.58      1.1        0.02     96.7     251          68.0       18.3
+ff 85 C    3.51     10.65      2.3        0.03     94.9     239          78.6       19.5
+sf -40 C   2.81     10.21      12.5       0.47     96.3     283          59.7       14.9
+sf 27 C    2.71     10.49      2.6        0.14     95.9     248          65.6       18.4
+sf 85 C    4.74     10.54      7.9        0.16     93.8     205          66.3       20.1
+fs -40 C   2.41     10.05      0.9        0.02     96.4     274          63.2       15.1
+fs 27 C    3.79     10.55      2.8        0.02     95.0     255          67.1       17.3
+fs 85 C    5.82     10.67      5.5        0.30     92.8     206          85.6       18.2
 =========  =======  =========  =========  =======  =======  ===========  =========  =======
 
 The squarer error, the levels, the swing, the supply, both margins and the criterion are
-met at every point measured. The ripple is met at 8 of the 15 points. At 27 C and 85 C the
-largest lies in the window after the step to ``+3 ib``, up to 15.4 nA at ss, 85 C, and at
--40 C in the window after power-up, up to 12.5 nA at sf, -40 C. No point meets the
-overshoot row (Results). At fs, -40 C the operating point of the transfer and loop
-benches and the step bench's dc sweeps fell into a state of the xhigh_po model with
-``vs`` at -4.1 V, so those figures are missing. The run of the same design earlier that
-day, before the benches had the shunts of Simulation settings, reached the cell's own
-state there and read 2.33 %, 10.05 uA, 0.02 % and 63.2 degrees with 15.1 dB.
+met at every point. The ripple is met at 8 of the 15 points. The largest window is the
+one after the step to ``+3 ib``, up to 15.2 nA at ss, 85 C, except at tt, ss, ff and sf
+at -40 C, where it is the one after power-up, up to 12.5 nA at sf, -40 C. No point meets
+the overshoot row (Results).
 
 Results
 -------
@@ -700,7 +727,7 @@ temperatures and three supplies, 63 points in all.
 =====================  =============================================  ========
 row                    worst figure, where                            met at
 =====================  =============================================  ========
-squarer_error          7.56 % at ss, 85 C, 1.08 V                     63
+squarer_error          7.62 % at ss, 85 C, 1.08 V                     63
 squarer_supply         10.75 uA at fs, 85 C, 1.32 V                   63
 squarer_swing          88.2 % at ss_rc_low, -40 C, 1.08 V             63
 squarer_levels         7.36 % at ss_rc_low, -40 C, 1.08 V             42
@@ -714,7 +741,7 @@ squarer_encirclements  2 at 17 points, at -40 C or ss_rc_low          46
 Transfer
 ~~~~~~~~
 
-The squarer error lies between 1.58 % and 7.56 % and is largest at 85 C and 1.08 V,
+The squarer error lies between 1.58 % and 7.62 % and is largest at 85 C and 1.08 V,
 where M1, M2 and their copies reach their knee (Gate window and headroom). The part odd
 in ``iin`` lies between 0.26 % and 0.57 %. The residual at ``iin = 0`` is positive at
 every point, from 16.4 nA at sf, -40 C, 1.32 V to 37.3 nA at ff, 85 C, 1.08 V, and its

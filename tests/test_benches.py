@@ -82,8 +82,21 @@ def test_transfer_residual_and_its_slope(tmp_path):
 def test_transfer_fails_on_a_named_net_outside_the_supplies(tmp_path, far):
     done, figures = _run(tmp_path, "transfer.sp", "square.spice.j2", square=SQUARE, extra=far)
     assert done.returncode != 0
-    assert re.search(r"^error: v\(x1\.\w+\) lies between", done.stdout, re.M)
+    assert re.search(r"^route 1: v\(x1\.\w+\) lies between", done.stdout, re.M)
+    assert re.search(r"^error: v\(x1\.\w+\) lies between .* on both routes$", done.stdout, re.M)
     assert figures == {}
+
+
+def test_transfer_takes_the_second_route_where_the_first_leaves_the_supplies(tmp_path):
+    # a latch on tc that sets while vdd lies between 0.2 V and 0.5 V, which source stepping passes through and
+    # direct iteration from the nodesets does not
+    latch = "Blatch tc vss V = 1.5 * max(v(tc) > 0.25, (v(vdd) > 0.2) * (v(vdd) < 0.5))"
+    done, figures = _run(tmp_path, "transfer.sp", "square.spice.j2", square=SQUARE, extra=latch)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert re.search(r"^route 1: v\(x1\.tc\) lies between 1\.5 V and 1\.5 V in op1", done.stdout, re.M)
+    assert not re.search(r"^error:", done.stdout, re.M)
+    assert abs(figures["error_pct"]) < 1e-4
+    assert figures["supply_ua"] == pytest.approx(2, abs=1e-6)
 
 
 @pytest.mark.parametrize("near", ["Vnear tc vss 1.39", "Vnear tc vss -0.19"])
