@@ -93,10 +93,10 @@ Findings of the architecture review
        core, so that the step bench's fault does not run on one core while the other
        idles.
      - ``.ci/run`` on a clean clone with an empty HOME, held to two cores of this
-       machine with taskset, took 87 min 28 s on 2026-12-25 for this design and ended
-       with SIGNOFF OPEN, while a sign-off run held to the other six cores shared the
-       machine. The plan allows 60 minutes. The previous design took 56 min 4 s on
-       2026-12-24 with no other run on the machine.
+       machine with taskset, took 43 min 13 s on 2026-12-25 for this design and ended
+       with SIGNOFF OPEN and all three faults caught. signoff's spec check took
+       1665 s, its faults 854 s and DRC 45 s, and the tests 63 s. The plan allows 60
+       minutes. The first redesign took 87 min 28 s and the first design 56 min 4 s.
    * - 9
      - The gate window. The 8-unit loop device of the plan needs its large gate at
        0.943 V at ss, 85 C, a 0.65 V drain puts it in triode there, and its own loop
@@ -165,9 +165,8 @@ Findings of the architecture review
      - Tests of the step bench on a dead, a stuck and an unbiased stand-in and just
        past each limit, and mutants of its windows and level check. The squarer swing
        is met at every point without the fault, 88.2 % at worst. With the fault the
-       swing fell to between -101 % and +0.02 % in separate runs of the step deck at six
-       points, among them ss, -40 C, 1.32 V, where ngspice no longer prints an error
-       (Squarer, Results).
+       swing fell to between -101 % and +35.9 % at all 63 points of the CI run, without
+       an ngspice error (Squarer, Results).
    * - 14
      - In 20 mismatch samples of the first layout the squarer error met 8 % in 5 of
        17 completed runs, and the residual was cut off in 9 of 20.

@@ -668,13 +668,13 @@ stepping is not always right either, and with M1 drawn twice as wide it put ``t1
 the sources alone. Where a named net of any of its analyses lies more than 0.2 V outside
 the supplies, the bench prints the net after ``route 1:``, resets the circuit and solves
 everything again by ngspice's own route. Only when both routes fail does it print an
-error and stop. In the spec run of this design on 2026-12-25 the first route held at
-all 63 points, and with M1 drawn twice as wide at 62 of them. The step bench keeps
+error and stop. In the CI run of Results the first route held at all 63 points, and
+with M1 drawn twice as wide at all but ss, 85 C, 1.32 V. The step bench keeps
 source stepping alone, and the loop bench uses it in its operating-point stage only,
 since its injection runs start from the saved points.
 
 Between the spec check of the CI run of this design before source stepping and the
-transfer bench's finer steps (Benches, Transfer), and a spec run after them, no ripple
+transfer bench's finer steps (Benches, Transfer), and the CI run of Results, no ripple
 moved by more than 0.04 nA, no level by more than 0.003 percentage points and no
 overshoot by more than 0.015 points, and the loop figures did not move. The squarer
 error rose by up to 0.096 points, at ss_rc_low, 27 C, 1.32 V, since the finer sweep also
@@ -809,13 +809,12 @@ from the start, which the present loop does not give.
 Faults
 ~~~~~~
 
-The sign-off run plants three faults in copies of the project. guard_ring_removed drops
-the p+ guard ring, and the layout's own check refuses the layout. m1_w_doubled draws M1
-twice as wide, and in a separate run on the schematic at tt, ss and ff at 1.2 V the
-squarer error rose to between 88.3 % and 98.6 %, so squarer_error fails. ib_open leaves
-the ``ib`` pin unfed in the step bench. In separate runs of the step deck at six points,
-among them ss, -40 C, 1.32 V, where the first redesign's run met an ngspice error, the
-swing fell to between -101 % and +0.02 % without an error.
+The sign-off run plants three faults in copies of the project, and the CI run catches
+all three. guard_ring_removed drops the p+ guard ring, and the layout's own check
+refuses the layout. m1_w_doubled draws M1 twice as wide, and the squarer error on the
+extracted netlist rises to between 88.3 % and 98.7 % at all 63 points, so squarer_error
+fails. ib_open leaves the ``ib`` pin unfed in the step bench, and the swing falls to
+between -101 % and +35.9 % at all 63 points, so squarer_swing fails.
 
 The squarer covers 142,660 um^2 in its two-row layout with the capacitor bay. The
 eigen-loci of the differential loop at ss_rc_low, 27 C, 1.2 V jumped by 123 degrees
