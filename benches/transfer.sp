@@ -24,7 +24,6 @@ X1 vdd vss iin ib isq squarer
 * because with M1 drawn twice as wide the first put t1 at 143 V at ss, 85 C, 1.32 V
 .control
 set nets = ( vs vd d1 d2 d3 sum x1 vk g1 g2 c vn y yo q vbp a1 a2 a3 ap ao m1 m2 t1 t2 tc te b3 m3 tp o1 o2 )
-set valid = 0
 foreach route 1 2
   if $route = 1
     option gminsteps=0 noopiter
@@ -58,9 +57,8 @@ foreach route 1 2
   set drawn = $&drawn
 
   * sweep outward from zero in both directions
-  * steps of ib / 10 keep each point on the branch of the one before; with M1 drawn twice as wide a step of ib / 2
-  * did not converge within the sweep at ss, 85 C, 1.32 V, and the fresh solve that ngspice falls back on put t1 at
-  * 143 V
+  * steps of ib / 10 keep each point on the branch of the one before, which a step of ib / 2 did not at ss, 85 C,
+  * 1.32 V with M1 drawn twice as wide
   dc iinput 0 $back $backstep
   let error = (i(voutput) - i(vinput) * i(vinput) / (8 * v(scale))) / (9 * v(scale) / 8) * 100
   let worst = vecmax(abs(error))

@@ -1,12 +1,12 @@
 Design review
 =============
 
-This is the project's own table of the findings of the design review of the
-architecture (Design review of the architecture, findings 1 to 8, its second round on
-the squarer, findings 9 to 15, and its third round on the four-loop squarer, findings
-16 to 20), followed by the cases of the second review of the plan. Each row gives the failing case, its severity, what the project did about it and
-the test or run that covers it. Rows whose part is not built yet say so, and their
-items stand in ``signoff/pending``.
+This is the project's own table of the findings of the design review of the architecture
+(Design review of the architecture, findings 1 to 8, its second round on the squarer,
+findings 9 to 15, and its third round on the four-loop squarer, findings 16 to 20),
+followed by the cases of the second review of the plan. Each row gives the failing case,
+its severity, what the project did about it and the test or run that covers it. Rows
+whose part is not built yet say so, and their items stand in ``signoff/pending``.
 
 The figures quoted come from the sign-off run of ``.ci/run`` on a clean clone of
 2026-12-25 on this machine, in ngspice's spe mode, on the netlist that Magic extracted
@@ -178,8 +178,8 @@ Findings of the architecture review
      - ngspice's all mode drops the kit's HSPICE mode, so bins are chosen at the
        other edge.
      - major
-     - Every run reads the models in spe mode. Over the 63 transfer decks of the
-       sign-off run, spe and hsa reach the same dc state at 60 points and agree
+     - Every run reads the models in spe mode. Over the 63 transfer decks of the first
+       design's sign-off run, spe and hsa reach the same dc state at 60 points and agree
        within 0.002 percentage points there. hsa lands in other states at three
        points at -40 C, 1.2 V and took 1362 s against 313 s (Squarer, Simulation
        settings).

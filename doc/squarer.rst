@@ -47,14 +47,15 @@ at ``-3 ib``.
 Bias and drain reference
 ------------------------
 
-NB is 16 nfet_01v8_lvt of 1/8 um on the ``ib`` pin, under the wide cascode NBK on the same
-gate, so that NB's drain sits near 0.15 V and its units stay saturated. Every NMOS current source of the cell is a
-unit of 1/8 um on ``ib``, 0.125 uA, or a longer device for a fraction of it. NBP, under
-its own wide partner NBPK, feeds the PMOS diode PB under PBK, and P3 under P3K and PR
-under PRK copy it. Each long device of these mirrors thus sees about the drain of its
-reference, so that M3's feed P3 carries ``ib / 4`` within 1 % at every process and
-temperature point. The squarer's gain follows this current, since the loop compares the
-input with four times M3's current and not with ``ib`` (Attempts, 3).
+NB is 16 nfet_01v8_lvt of 1/8 um on the ``ib`` pin, under the wide cascode NBK on the
+same gate, so that NB's drain sits near 0.15 V and its units stay saturated. Every NMOS
+current source of the cell is a unit of 1/8 um on ``ib``, 0.125 uA, or a longer device
+for a fraction of it. NBP, under its own wide partner NBPK, feeds the PMOS diode PB
+under PBK, and P3 under P3K and PR under PRK copy it. Each long device of these mirrors
+thus sees about the drain of its reference, so that M3's feed P3 carries ``ib / 4``
+within 1 % at every process and temperature point. The squarer's gain follows this
+current, since the loop compares the input with four times M3's current and not with
+``ib`` (Attempts, 3).
 
 Every loop drain and copy drain is held at the reference ``vd``. PVX feeds 0.25 uA into
 NVA, a diode-connected stack of 40 loop units on ``vs``, and the follower NVB, 8 loop
@@ -90,8 +91,8 @@ The capacitances are those of the drawn cap_mim_m3_1 area at about 2 fF/um^2, 7.
 all, and a segment of xhigh_po 0.35 um wide is about 7.35 kohm a micrometre at tt, 27 C.
 
 The next table gives each loop's least margins over the inputs, on the schematic at the
-14 points at 1.08 V that the run of Schematic at 1.08 V measured, and on the extracted
-netlist at the 63 points of the run of Results.
+15 points at 1.08 V of the run of Schematic at 1.08 V, and on the extracted netlist at
+the 63 points of the run of Results.
 
 ==============  ===============================  ===================================
 loop            schematic at 1.08 V              extracted
@@ -99,7 +100,7 @@ loop            schematic at 1.08 V              extracted
 differential    79.9 degrees at ss, 85 C,        -242 degrees at ss_rc_low, -40 C,
                 14.9 dB at ff, -40 C             1.32 V, -33.7 dB at ss_rc_low, 27 C
 gate common     78.4 degrees at ss, 85 C,        -203 degrees and -37.0 dB at
-mode            17.3 dB at fs, 27 C              ss_rc_low, 85 C
+mode            16.5 dB at fs, -40 C             ss_rc_low, 85 C
 drain common    58.3 degrees and 28.4 dB at      15.3 degrees and 6.21 dB at
 mode            ss, -40 C                        ss_rc_low, -40 C, 1.08 V
 output          92.2 degrees at fs, 85 C,        77.2 degrees at ss_rc_low, 85 C,
@@ -273,13 +274,13 @@ Benches
 
 Three benches of ``signoff/gauss.toml`` measure the squarer on its extracted netlist,
 less its dummies (Simulation settings), at the seven corners, at -40 C, 27 C and 85 C
-and at 1.08 V, 1.2 V and 1.32 V. Each finds its operating point at ``iin = 0`` by
-source stepping (Simulation settings) and reaches ``+3 ib`` and ``-3 ib`` from there
-as a dc sweep, the transfer bench in steps of ``ib / 10`` and the others in steps of
-``ib / 2``. The cell has more than one dc state, so all three benches reach each input
-the same way. The nodesets of ``benches/squarer_nodesets.spice``
-put every named net near its level at tt, 27 C as each run's first guess. On the
-schematic at tt, 27 C, 1.08 V the transfer bench reached the same state without them.
+and at 1.08 V, 1.2 V and 1.32 V. Each finds its operating point at ``iin = 0`` by source
+stepping (Simulation settings) and reaches ``+3 ib`` and ``-3 ib`` from there as a dc
+sweep, the transfer bench in steps of ``ib / 10`` and the others in steps of ``ib / 2``.
+The cell has more than one dc state, so all three benches reach each input the same way.
+The nodesets of ``benches/squarer_nodesets.spice`` put every named net near its level at
+tt, 27 C as each run's first guess. On the schematic at tt, 27 C, 1.08 V the transfer
+bench reached the same state without them.
 
 Transfer
 ~~~~~~~~
@@ -294,9 +295,8 @@ source at the first operating point is the whole draw of the cell, ``ib`` includ
 The two ends of the residual's slope are reached by dc sweeps of the supply from its
 operating point, since an operating point solved afresh 20 mV above the supply fell into
 a state outside the supplies at fs, -40 C, 1.32 V. The input sweep steps by ``ib / 10``
-so that each point converges from the one before. With M1 drawn twice as wide, a step of
-``ib / 2`` at ss, 85 C, 1.32 V did not converge, and the fresh solve that ngspice falls
-back on put ``t1`` at 143 V.
+so that each point converges from the one before, which a step of ``ib / 2`` did not do
+at ss, 85 C, 1.32 V with M1 drawn twice as wide.
 
 Step
 ~~~~
@@ -533,13 +533,14 @@ gain margin is -20 log of its largest magnitude, which is never above the true o
 
 The sweep runs from 1 Hz to 10 GHz at 25 points a decade. From 10 Hz to 1 GHz the run at
 tt, 27 C, 1.2 V on the extracted netlist took 22 s against 27 s, but on the schematic
-with the extracted wiring capacitances det(I + L) of the drain common-mode loop lay
-66 degrees off the real axis at 10 Hz at ``-3 ib``, so that its encirclements could not
-be counted. Where any locus, or det(I + L), moves by more than 20 degrees or 6 dB between two points, that band is swept
-again at 400, 4000 and then 40000 points a decade, and at 20 points at least. A phase
-step of more than 90 degrees that remains fails the run. Above the last point where a
-locus exceeds -20 dB its phase is neither refined nor checked, since no unity-gain
-crossing lies there and a gain margin found there exceeds 20 dB.
+with the extracted wiring capacitances det(I + L) of the drain common-mode loop lay 66
+degrees off the real axis at 10 Hz at ``-3 ib``, so that its encirclements could not be
+counted. Where any locus, or det(I + L), moves by more than 20 degrees or 6 dB between
+two points, that band is swept again at 400, 4000 and then 40000 points a decade, and at
+20 points at least. A phase step of more than 90 degrees that remains fails the run.
+Above the last point where a locus exceeds -20 dB its phase is neither refined nor
+checked, since no unity-gain crossing lies there and a gain margin found there exceeds
+20 dB.
 
 The phase of a locus is followed continuously from 1 Hz. A locus that is negative there
 is positive feedback, so its phase starts at -180 degrees, and its gain margin is also
@@ -548,8 +549,8 @@ magnitude of 1, the least over all such crossings, and 180 degrees for a locus t
 never reaches 1. A phase above 0 at a crossing is a lead that a loop without a
 right-half-plane pole cannot have at a falling crossing, so the lead itself is read as a
 negative phase margin. The gain margin is the least of -20 log of the locus's magnitude
-where its phase passes -180 degrees (modulo 360). For a locus whose phase never gets there, it is taken
-at 10 GHz.
+where its phase passes -180 degrees (modulo 360). For a locus whose phase never gets
+there, it is taken at 10 GHz.
 
 =============================  ==================================================
 figure                         meaning
@@ -738,6 +739,8 @@ gain_margin            -37.0 dB at ss_rc_low, 85 C, 1.2 V             13
 squarer_encirclements  2 at 17 points, at -40 C or ss_rc_low          46
 =====================  =============================================  ========
 
+The squarer covers 142,660 um^2 in its two-row layout with the capacitor bay.
+
 Transfer
 ~~~~~~~~
 
@@ -768,6 +771,12 @@ meets both margins everywhere. The gate common-mode loop keeps at most
 55.0 degrees with 9.93 dB and the drain common-mode loop no unity crossing. det(I + L)
 encircles the origin twice at 17 points, all of them at -40 C or at ss_rc_low, and at
 each of them the differential or the gate common-mode loop has a negative margin.
+
+The eigen-loci of the differential loop at ss_rc_low, 27 C, 1.2 V jumped by 123 degrees
+between two frequencies of the finest sweep in a run of this design before the benches
+dropped the dummies and gained the shunts, and the bench then failed that point. Two
+loci pass close to each other there, and following them by the least distance cannot
+tell them apart. The run of this section does not meet it.
 
 On the schematic every loop keeps at least 58.3 degrees and 14.7 dB (Schematic at
 1.08 V). The wiring of the two-row floor plan costs the margin. On a copy of the
@@ -816,13 +825,6 @@ extracted netlist rises to between 88.3 % and 98.7 % at all 63 points, so square
 fails. ib_open leaves the ``ib`` pin unfed in the step bench, and the swing falls to
 between -101 % and +35.9 % at all 63 points, so squarer_swing fails.
 
-The squarer covers 142,660 um^2 in its two-row layout with the capacitor bay. The
-eigen-loci of the differential loop at ss_rc_low, 27 C, 1.2 V jumped by 123 degrees
-between two frequencies of the finest sweep in a run of this design before the benches
-dropped the dummies and gained the shunts, and the bench then failed that point. Two
-loci pass close to each other there, and following them by the least distance cannot
-tell them apart. The run of this section does not meet it.
-
 Attempts
 --------
 
@@ -862,9 +864,9 @@ points it names, on the schematic unless it says otherwise.
    1.2 V, while a transient held at that point settled. Their Miller capacitors close a
    second path. Cut at the drivers' outputs they read 75 to 103 degrees.
 8. The gate common-mode loop with a Miller capacitor from ``c`` to ``d3`` read -10 to -24
-   degrees near 90 kHz at tt, 27 C, 1.2 V. With a series RC from ``d3`` to vss it read 42.7 to 55.6
-   degrees, and with the driver's gain lowered and RZ3 of 1 Mohm to 1.5 Mohm, 51 degrees
-   at worst over six corner points.
+   degrees near 90 kHz at tt, 27 C, 1.2 V. With a series RC from ``d3`` to vss it read
+   42.7 to 55.6 degrees, and with the driver's gain lowered and RZ3 of 1 Mohm to 1.5
+   Mohm, 51 degrees at worst over six corner points.
 9. The start-up at tt, 27 C, 1.2 V. NBP's 0.125 uA charged 2.5 pF of PMOS gates on
    ``vbp`` and held ``vd`` below 0.2 V for 3 us. P3, PR, PB and PVX at 4 um in place of
    8 um brought ``vd`` up by 4 us. A pull-up pair alone in the gate common-mode driver
