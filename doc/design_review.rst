@@ -50,11 +50,11 @@ Findings of the architecture review
      - critical
      - Fixed in the squarer. PR, twice P3 and with its drain on ``sum`` at ``vd``,
        returns into ``sum`` the current that the copies sink at ``iin = 0``, so that M3
-       is the replica of the loop there, and NO gives the residual a positive sign
-       (Squarer, Output and cancellation). The residual I_sq(0) is 21.0 nA with a slope
-       of -6.9 nA/V at ss, -40 C, 1.08 V, and 36.3 nA with -2.7 nA/V at ff, 85 C, 1.32 V.
-       Over the 63 points it lies between 16.4 nA and 37.3 nA, and its slope between
-       -14.9 nA/V and +0.7 nA/V, within the budget of about 15 nA/V.
+       is the replica of the loop there, and NO gives the nominal residual a positive
+       sign (Squarer, Output and cancellation). The residual I_sq(0) is 21.0 nA with a
+       slope of -6.9 nA/V at ss, -40 C, 1.08 V, and 36.3 nA with -2.7 nA/V at ff, 85 C,
+       1.32 V. Over the 63 points it lies between 16.4 nA and 37.3 nA, and its slope
+       between -14.9 nA/V and +0.7 nA/V, within the budget of about 15 nA/V.
      - Bench ``transfer`` (``residual_na``, ``residual_slope_na_per_v``) at every
        point. The static bench's ``line_pct_per_v`` is a later part.
    * - 4
@@ -171,7 +171,9 @@ Findings of the architecture review
      - In 20 mismatch samples of the first layout the squarer error met 8 % in 5 of
        17 completed runs, and the residual was cut off in 9 of 20.
      - major
-     - None yet. The cancellation chain is sized for mismatch in a later part.
+     - None yet. The present design, too, cuts ``isq`` off around ``iin = 0`` where
+       mismatch makes the residual negative (Squarer, Output and cancellation). The
+       cancellation chain is sized for mismatch in a later part.
      - A later part: the residual-sigma stretch row, pending as
        ``laidgauss:bench:mismatch``.
    * - 15

@@ -151,8 +151,10 @@ output loop. At ``iin = 0`` every loop gate equals V_G3 and every drain sits at 
 the copies sink exactly twice M3's current, and PR, twice P3 with its drain at ``vd`` as
 well, sources that current into ``sum``. M3 is therefore the replica of the loop at
 ``iin = 0`` (the design review, finding 16). Supply, process and temperature move both
-alike, and the residual is left to mismatch and to the small sink NO, about 6 nA, which
-gives it a positive sign.
+alike, and the residual is left to mismatch and to the small sink NO, about 6 nA. NO
+makes it positive on nominal devices only. Device mismatch leaves a far larger residual
+of either sign, and where it is negative ``isq`` is cut off over a band of inputs around
+``iin = 0``.
 
 NOS sinks a standing 0.125 uA from ``sum``, so PO always conducts and the output loop's
 plant stays within 5.5:1. POUT copies PO four times into ``q``, NST removes four times
